@@ -1,0 +1,60 @@
+"""Write build/gds/CELL.gds for every cell of the library.
+
+Run under KLayout, which loads the kit's PCells:
+    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/gds -r hasp_strap/build.py
+"""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+
+import klayout.db as db  # noqa: E402
+
+from hasp_strap import tech  # noqa: E402
+from hasp_strap.cells import bitcell, span, strap  # noqa: E402
+
+ACCESS_LENGTH = 0.13
+PULLUP_LENGTH = 0.13
+
+
+def new_layout():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def library():
+    """Each cell as (name, function that draws it into a fresh layout)."""
+    sizes = dict(access_length=ACCESS_LENGTH, pullup_length=PULLUP_LENGTH)
+    return [
+        ("hs_bitcell", lambda layout: bitcell.draw(layout, "hs_bitcell", **sizes)[0]),
+        ("hs_dummy", lambda layout: bitcell.draw(layout, "hs_dummy", dummy=True, **sizes)[0]),
+        ("hs_strap", lambda layout: strap.draw(layout, bitcell.geometry(**sizes))),
+        ("hs_span8x2", lambda layout: span.draw(layout, "hs_span8x2", span=8, rows=2, **sizes)),
+    ]
+
+
+def write(cell, path):
+    options = db.SaveLayoutOptions()
+    options.select_cell(cell.cell_index())
+    options.write_context_info = False
+    cell.layout().write(path, options)
+
+
+def main(out_dir, only=None):
+    os.makedirs(out_dir, exist_ok=True)
+    for name, draw in library():
+        if only and name not in only:
+            continue
+        layout = new_layout()
+        cell = draw(layout)
+        if cell.name != name:
+            raise RuntimeError(f"{name} was drawn as {cell.name}")
+        write(cell, os.path.join(out_dir, name + ".gds"))
+        print(f"{name}: {cell.dbbox().width():.3f} x {cell.dbbox().height():.3f} um")
+
+
+if __name__ == "__main__" or "out" in globals():
+    main(globals().get("out", "build/gds"), [c for c in globals().get("cells", "").split(",") if c])

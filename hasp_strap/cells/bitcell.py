@@ -1,0 +1,290 @@
+"""hs_bitcell: the 6T cell, drawn to tile mirrored about both axes.
+
+The A half (pull-down DA, access TA, pull-up PA, node Q, bitline BL) is drawn on the left and
+mirrored about the cell's centre line for the B half. The pull-down sources (knee nodes) sit on
+the left and right cell edges, so that mirrored neighbours in a row share one knee contact. The
+NMOS strip lies above the row's ground line, the PMOS strip below the VDD line, and both supply
+lines are shared with the mirrored row above or below."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from hasp_strap import devices, tech
+
+PULLDOWN_WIDTH = 0.30
+PULLDOWN_LENGTH = 0.13
+ACCESS_WIDTH = 0.15
+PULLUP_WIDTH = 0.15
+
+# Offsets inside the kit's one-gate nmos and pmos PCells, whose contact heads are 0.3 um square
+HEAD = 0.30
+GATE_OFFSET_WIDE = 0.34
+GATE_OFFSET_NARROW = 0.37
+HEAD_GAP_WIDE = 0.04
+HEAD_GAP_NARROW = 0.07
+ENDCAP_NARROW = 0.105
+CONT_IN_HEAD = 0.07
+PAD = 0.30                      # poly pad around one contact
+SUPPLY = 0.16                   # the cell's half of a shared supply line
+STRAP_M1_HALF = 0.145           # half height of the Metal1 pad under Via1
+
+
+@dataclass(frozen=True)
+class Geometry:
+    """Coordinates of the cell in um; x on the A side, from the cell's left edge."""
+
+    access_length: float = 0.13
+    pullup_length: float = 0.13
+
+    @property
+    def gate_a(self):
+        left = -HEAD / 2 + GATE_OFFSET_WIDE
+        return left, max(left + PULLDOWN_LENGTH, -HEAD / 2 + GATE_OFFSET_NARROW + self.pullup_length)
+
+    @property
+    def q_head(self):
+        left = -HEAD / 2 + GATE_OFFSET_WIDE + PULLDOWN_LENGTH + HEAD_GAP_WIDE
+        return left, left + HEAD
+
+    @property
+    def q_metal(self):
+        left = self.q_head[0] + CONT_IN_HEAD
+        return left, left + tech.CONT_SIZE
+
+    @property
+    def access_gate(self):
+        left = self.q_head[0] + GATE_OFFSET_NARROW
+        return left, left + self.access_length
+
+    @property
+    def bl_head(self):
+        left = self.access_gate[1] + HEAD_GAP_NARROW
+        return left, left + HEAD
+
+    @property
+    def width(self):
+        return round(2 * self.bl_head[1] + tech.ACTIV_SPACE, 3)
+
+    @property
+    def pmos_drain_metal(self):
+        left = -HEAD / 2 + GATE_OFFSET_NARROW + self.pullup_length + HEAD_GAP_NARROW + CONT_IN_HEAD
+        return left, left + tech.CONT_SIZE
+
+    @property
+    def bitline_x(self):
+        """Centre of the bitline via, pushed from the bitline head towards Q to clear the strap."""
+        return self.q_metal[1] + tech.M1_SPACE + tech.M1_OVER_VIA1 + tech.VIA_SIZE / 2
+
+    @property
+    def pad_to_q(self):
+        """Poly pad that ties gate B to Q, clear of gate A."""
+        left = self.gate_a[1] + tech.POLY_SPACE
+        return left, left + PAD
+
+    @property
+    def strap_y(self):
+        return SUPPLY + tech.M1_WIDE_SPACE + STRAP_M1_HALF
+
+    @property
+    def nmos_bottom(self):
+        bitline_pad_bottom = CONT_IN_HEAD - tech.M1_ENDCAP_VIA1 - tech.M1_OVER_VIA1 - 0.005
+        return round(self.strap_y + STRAP_M1_HALF + tech.M1_SPACE - bitline_pad_bottom, 3)
+
+    @property
+    def nmos_top(self):
+        return self.nmos_bottom + HEAD
+
+    @property
+    def branch_low(self):
+        """Bottom of the poly branch from gate A to QB, clear of the access endcap."""
+        return self.nmos_top + ENDCAP_NARROW + tech.POLY_SPACE
+
+    @property
+    def branch_high(self):
+        """Bottom of the poly branch from gate B to Q, clear of the QB pad."""
+        return self.branch_low + PAD + tech.POLY_SPACE
+
+    @property
+    def pmos_bottom(self):
+        return round(max(self.branch_high + tech.POLY_WIDTH + tech.POLY_TO_ACTIV,
+                         self.nmos_top + tech.NWELL_TO_NACTIV + tech.NWELL_OVER_PACTIV), 3)
+
+    @property
+    def height(self):
+        return round(self.pmos_bottom + HEAD - 0.02 + tech.M1_WIDE_SPACE + SUPPLY, 3)
+
+    def mirror(self, left, right):
+        return self.width - right, self.width - left
+
+
+def geometry(access_length=0.13, pullup_length=0.13):
+    if not 0.13 <= access_length <= 0.26:
+        raise ValueError(f"access length {access_length} um is outside 0.13 to 0.26 um")
+    if not 0.13 <= pullup_length <= 0.26:
+        raise ValueError(f"pull-up length {pullup_length} um is outside 0.13 to 0.26 um")
+    return Geometry(access_length, pullup_length)
+
+
+class Painter:
+    """Boxes drawn on the A side and repeated mirrored on the B side."""
+
+    def __init__(self, layout, cell, g):
+        self.layout, self.cell, self.g = layout, cell, g
+
+    def one(self, name, left, bottom, right, top):
+        devices.box(self.layout, self.cell, name, left, bottom, right, top)
+
+    def both(self, name, left, bottom, right, top):
+        self.one(name, left, bottom, right, top)
+        mirrored = self.g.mirror(left, right)
+        self.one(name, mirrored[0], bottom, mirrored[1], top)
+
+    def place(self, device, x, y):
+        devices.place(self.cell, device, x, y)
+        devices.place(self.cell, device, self.g.width - x, y, rotation=2, mirror=True)
+
+
+def place_transistors(layout, paint, g):
+    pulldown = devices.mosfet(layout, "nmos", PULLDOWN_WIDTH, PULLDOWN_LENGTH)
+    access = devices.mosfet(layout, "nmos", ACCESS_WIDTH, g.access_length)
+    pullup = devices.mosfet(layout, "pmos", PULLUP_WIDTH, g.pullup_length)
+    paint.place(pulldown, -HEAD / 2, g.nmos_bottom)
+    paint.place(access, g.q_head[0], g.nmos_bottom)
+    paint.place(pullup, -HEAD / 2, g.pmos_bottom)
+
+
+def connect_inverter_gates(paint, g):
+    paint.both("GatPoly", g.gate_a[0], g.nmos_top + tech.POLY_TO_ACTIV,
+               g.gate_a[1], g.pmos_bottom - tech.POLY_TO_ACTIV)
+
+
+def cross_couple(paint, g, layout, cell):
+    low, high = g.branch_low, g.branch_high
+    pad_q = g.pad_to_q
+    pad_qb = g.mirror(*pad_q)
+
+    # gate A to QB, low branch
+    paint.one("GatPoly", g.gate_a[0], low, pad_qb[0], low + tech.POLY_WIDTH)
+    paint.one("GatPoly", pad_qb[0], low, pad_qb[1], low + PAD)
+    devices.box(layout, cell, "Cont", pad_qb[0] + 0.07, low + 0.07, pad_qb[1] - 0.07, low + 0.23)
+
+    # gate B to Q, high branch
+    gate_b = g.mirror(*g.gate_a)
+    paint.one("GatPoly", pad_q[1], high, gate_b[1], high + tech.POLY_WIDTH)
+    pad_top = high + tech.POLY_WIDTH
+    paint.one("GatPoly", pad_q[0], pad_top - PAD, pad_q[1], pad_top)
+    devices.box(layout, cell, "Cont", pad_q[0] + 0.07, pad_top - 0.23, pad_q[1] - 0.07, pad_top - 0.07)
+
+    # storage node metal: NMOS drain, poly pad, PMOS drain
+    q, drain = g.q_metal, g.pmos_drain_metal
+    strip = g.nmos_bottom + 0.02
+    pmos_metal_top = g.pmos_bottom + HEAD - 0.02
+    for pad, cont_bottom, mirrored in ((pad_q, pad_top - 0.23, False), (pad_qb, low + 0.07, True)):
+        shapes = [
+            (q[0], strip, q[1], cont_bottom + tech.CONT_SIZE + tech.M1_ENDCAP_CONT),
+            (q[0], cont_bottom - tech.M1_ENDCAP_CONT, (pad[1] - 0.07) if not mirrored else
+             g.mirror(*pad)[1] - 0.07, cont_bottom + tech.CONT_SIZE + tech.M1_ENDCAP_CONT),
+            (drain[0], cont_bottom - tech.M1_ENDCAP_CONT, drain[1], pmos_metal_top),
+        ]
+        for left, bottom, right, top in shapes:
+            if mirrored:
+                left, right = g.mirror(left, right)
+            paint.one("Metal1", left, bottom, right, top)
+
+
+def word_line(paint, g, layout, cell, dummy):
+    centre, y = g.width / 2, g.strap_y
+    bar_top = g.nmos_bottom - ENDCAP_NARROW
+    paint.one("GatPoly", g.access_gate[0], bar_top - tech.POLY_WIDTH,
+              g.width - g.access_gate[0], bar_top)
+    paint.one("GatPoly", centre - PAD / 2, y - PAD / 2, centre + PAD / 2, y + PAD / 2)
+    paint.one("Cont", centre - 0.08, y - 0.08, centre + 0.08, y + 0.08)
+    paint.one("Metal1", centre - 0.16, y - STRAP_M1_HALF, centre + 0.16, y + STRAP_M1_HALF)
+    if dummy:
+        paint.one("Metal1", centre - 0.08, 0, centre + 0.08, y)
+        return
+    devices.via(layout, cell, 1, centre, y)
+    paint.one("Metal2", centre - 0.1, y - STRAP_M1_HALF, centre + 0.1, y - STRAP_M1_HALF + 0.73)
+    devices.via(layout, cell, 2, centre, y)
+    paint.one("Metal3", 0, y - 0.15, g.width, y + 0.15)
+
+
+def bitlines(paint, g, layout, cell):
+    x, y = g.bitline_x, g.nmos_bottom + HEAD / 2
+    bl_metal_right = g.bl_head[0] + CONT_IN_HEAD + tech.CONT_SIZE
+    half = STRAP_M1_HALF
+    paint.both("Metal1", x - tech.VIA_SIZE / 2 - tech.M1_OVER_VIA1, y - half, bl_metal_right, y + half)
+    paint.both("Via1", x - tech.VIA_SIZE / 2, y - tech.VIA_SIZE / 2, x + tech.VIA_SIZE / 2,
+               y + tech.VIA_SIZE / 2)
+    paint.both("Metal2", x - 0.1, 0, x + 0.1, g.height)
+
+
+def supplies(paint, g):
+    edge = tech.CONT_SIZE / 2
+    paint.one("Metal1", -edge, 0, g.width + edge, SUPPLY)
+    paint.both("Metal1", -edge, 0, edge, g.nmos_bottom + HEAD - 0.02)
+    paint.one("Metal1", -edge, g.height - SUPPLY, g.width + edge, g.height)
+    paint.both("Metal1", -edge, g.pmos_bottom + 0.02, edge, g.height)
+
+
+def wells(paint, g):
+    nwell_bottom = g.pmos_bottom - tech.NWELL_OVER_PACTIV
+    reach = HEAD / 2 + tech.NWELL_OVER_PACTIV
+    paint.one("NWell", -reach, nwell_bottom, g.width + reach, g.height)
+    implant = HEAD / 2 + tech.PSD_OVER_PACTIV_NWELL
+    paint.one("pSD", -implant, g.pmos_bottom - 0.225, g.width + implant, g.height)
+
+
+def tie_storage_nodes(paint, g):
+    """Dummy: Q to the ground line and QB to the VDD line, so the cell never switches."""
+    q = g.q_metal
+    paint.one("Metal1", q[0], 0, q[1], g.nmos_bottom + 0.02)
+    drain = g.mirror(*g.pmos_drain_metal)
+    paint.one("Metal1", drain[0], g.pmos_bottom + HEAD - 0.02, drain[1], g.height)
+
+
+def pins(layout, cell, g, dummy):
+    width, height = g.width, g.height
+    x = g.bitline_x
+    mid = g.pmos_bottom - 0.5
+    devices.pin(layout, cell, "Metal2", "BL", x - 0.1, mid - 0.1, x + 0.1, mid + 0.1)
+    devices.pin(layout, cell, "Metal2", "BLB", width - x - 0.1, mid - 0.1, width - x + 0.1, mid + 0.1)
+    if not dummy:
+        devices.pin(layout, cell, "Metal3", "WL", 0.1, g.strap_y - 0.1, 0.3, g.strap_y + 0.1)
+    devices.pin(layout, cell, "Metal1", "VSS", 0.4, 0, 0.6, SUPPLY)
+    devices.pin(layout, cell, "Metal1", "VDD", 0.4, height - SUPPLY, 0.6, height)
+    well_pin(layout, cell, width / 2, height - 0.1)
+    substrate_pin(layout, cell, width / 2, g.nmos_top + 0.2)
+
+
+def well_pin(layout, cell, x, y):
+    """VDD on the NWell: the well is tied by the taps of the level above."""
+    devices.box(layout, cell, "NWell.pin", x - 0.05, y - 0.05, x + 0.05, y + 0.05)
+    cell.shapes(devices.layer(layout, "NWell.pin")).insert(
+        db.Text("VDD", db.Trans(devices.um(x), devices.um(y))))
+
+
+def substrate_pin(layout, cell, x, y):
+    """VSS on the substrate: it is tied by the taps of the level above."""
+    devices.box(layout, cell, "Substrate", x - 0.05, y - 0.05, x + 0.05, y + 0.05)
+    cell.shapes(devices.layer(layout, "Substrate.text")).insert(
+        db.Text("VSS", db.Trans(devices.um(x), devices.um(y))))
+
+
+def draw(layout, name="hs_bitcell", access_length=0.13, pullup_length=0.13, dummy=False):
+    g = geometry(access_length, pullup_length)
+    cell = layout.create_cell(name)
+    paint = Painter(layout, cell, g)
+    place_transistors(layout, paint, g)
+    connect_inverter_gates(paint, g)
+    cross_couple(paint, g, layout, cell)
+    word_line(paint, g, layout, cell, dummy)
+    bitlines(paint, g, layout, cell)
+    supplies(paint, g)
+    wells(paint, g)
+    if dummy:
+        tie_storage_nodes(paint, g)
+    paint.one("prBoundary", 0, 0, g.width, g.height)
+    pins(layout, cell, g, dummy)
+    return cell, g
