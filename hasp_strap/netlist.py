@@ -1,6 +1,8 @@
 """Type out the schematics of the arrays from the cell schematics and the floorplan.
 
-    python3 -m hasp_strap.netlist cells/
+    python3 -m hasp_strap.netlist build/netlist
+
+The committed copy in cells/ is held equal to the one just built by the sign-off run.
 """
 
 import argparse
@@ -36,6 +38,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
     parser.add_argument("out", help="folder for the schematics")
     args = parser.parse_args()
+    os.makedirs(args.out, exist_ok=True)
     path = os.path.join(args.out, "hs_span8x2.spice")
     with open(path, "w") as handle:
         handle.write(span_netlist())

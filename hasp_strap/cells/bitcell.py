@@ -27,6 +27,8 @@ ENDCAP_NARROW = 0.105
 CONT_IN_HEAD = 0.07
 PAD = 0.30                      # poly pad around one contact
 SUPPLY = 0.16                   # the cell's half of a shared supply line
+KNEE_CONTACTS = 1
+KNEE_STUB_WIDTH = tech.CONT_SIZE
 STRAP_M1_HALF = 0.145           # half height of the Metal1 pad under Via1
 
 
@@ -221,7 +223,7 @@ def bitlines(paint, g, layout, cell):
 
 
 def supplies(paint, g):
-    edge = tech.CONT_SIZE / 2
+    edge = KNEE_STUB_WIDTH / 2
     paint.one("Metal1", -edge, 0, g.width + edge, SUPPLY)
     paint.both("Metal1", -edge, 0, edge, g.nmos_bottom + HEAD - 0.02)
     paint.one("Metal1", -edge, g.height - SUPPLY, g.width + edge, g.height)

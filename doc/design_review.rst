@@ -1,0 +1,167 @@
+Design review
+=============
+
+The first table keeps the faults R1 to R8 that the review of the plan found
+before any design work: the failing case, its severity, the fix or the
+reason for none, and the test or run that covers it. The second table keeps
+three cases found later by reading the plan, with nothing simulated; each
+names the rule that its part must follow when it is built. "Not built yet"
+means that a later part of the project builds the covering test, and names it.
+
+.. list-table:: Faults found by the review of the plan
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R1
+     - At code 0 the split at sense enable is already 320 to 460 mV, far
+       above the 200 mV limit. The replica does not track the detector and
+       SE buffer delays, and a trim that only adds delay can never bring the
+       split down into the window.
+     - high
+     - About 120 fF of padding on every bitline and on the replica bitline,
+       k = 6, and a replica word line that runs 60 to 90 ps ahead of the
+       addressed one, hiding the detector and buffer delays. The trim
+       becomes switched load on the replica bitline. Targets at each corner:
+       85 to 110 mV at code 0, at least 140 mV at code 7.
+     - Not built yet: the schematic read-path deck at three corners, codes 0
+       to 7, printing split_mv, then the sense bench on the extracted tile.
+   * - R2
+     - Halving the replica load shortens only the tracked part of the
+       split, so from a calibrated 130 mV the split falls only to 84 to
+       96 mV, still inside the 80 mV limit, and the fault
+       replica_load_halved goes unseen.
+     - high
+     - Calibrate near 120 mV and keep the untracked part small with the
+       lead, so that the halved load lands below 70 mV at the calibrated
+       code. Better tracking also steadies the split over corners; nothing
+       is weakened.
+     - Not built yet: the [[fault]] run of replica_load_halved with the
+       committed codes at three corners, and the read-path deck with the
+       replica load halved.
+   * - R3
+     - With the write driver gated by the registered WE alone, it keeps
+       pulling through the precharge after a write: BL stops at 0.74 to
+       0.90 V with 63 to 189 uA a column, the next read of opposite data in
+       that column returns the written data, and a second write of opposite
+       data with a 300 ps pulse fails at the slow corner.
+     - high
+     - WLEN is in the write driver's stack, so the driver lets go when the
+       word line closes; PCHB stays low for a minimum time; a new cycle
+       starts only once DONE is low. (The plan also dropped WE with WLEN;
+       case 1 below keeps WE high until DONE is low instead.)
+     - Not built yet: the pattern bench at each corner, with row 0 written
+       0x5555 and then row 15 read holding 0xAAAA, two writes of opposite
+       data in a row, and every bitline within 50 mV of VDD when PCHB rises.
+   * - R4
+     - SE fires in a write too, and the open isolation gates pass the driven
+       bitline to the sense amplifier, so DOUT takes the written data in
+       every write. That breaks the interface, the Verilog model and
+       Liberty, and an access bench whose DOUT already holds the value read
+       sees no edge.
+     - medium
+     - The output latch loads only when SE is high and WE is low (which
+       needs WE held high to the end of the cycle, case 1 below).
+     - Not built yet: the co-simulation that reads row A (data X), writes
+       row B (not X) and finds DOUT still X, and an access bench that reads
+       data opposite to what DOUT holds.
+   * - R5
+     - A trim unit built from gate stages (35, 54 and 88 ps at ff, tt and
+       ss) moves the split by 100 to 150 mV, more than the whole 90 to
+       190 mV calibration window, so adjacent codes jump over it and
+       calibration finds no code.
+     - medium
+     - The step is set in mV of split, at most 15 mV and monotonic at every
+       corner, and built as binary-weighted replica load (one unit of about
+       10% of the replica load moves the split by about 8 mV). Calibration
+       fails and says so when no code fits.
+     - Not built yet: the trim sweep of all codes at three corners printing
+       each step, and calibration unit tests with no fitting code and with
+       codes that straddle the window, both of which must fail.
+   * - R6
+     - The kit's DRC reports LU.a and LU.b on a lone pair of transistor
+       PCells without taps, so every tapless primitive fails, and nothing
+       in the tile ties the NWell of the periphery PMOS. Our own latch-up
+       check measured LU.b only.
+     - high
+     - Every periphery primitive carries its own ptap and ntap. The
+       bitcell, dummy and replica cell are checked between hs_strap taps in
+       the array hs_span8x2, which must pass every rule; alone they keep
+       only LU.a and LU.b open as pending rows starting 'tool:', because
+       signoff checks a tapless cell only as a row cell, which needs a LEF
+       site and a routed block. The latch-up check measures LU.a as well.
+     - Partly in this issue: ``signoff run`` passes hs_span8x2 on every
+       rule, LU.a and LU.b included, while the lone hs_bitcell and hs_dummy
+       keep LU.a and LU.b as pending rows starting 'tool:'. Not built yet:
+       drc of hs_replica, the periphery and the tile, and the latch-up
+       check with its planted cases (an NMOS 21 um from a ptap and a PMOS
+       21 um from an ntap must fail, the same at 19 um must pass).
+   * - R7
+     - The first bench list does not fit CI: at 16 ms per transient
+       iteration and 85 ms per DC point on one thread for a 2,052-transistor
+       schematic array, the benches need about 63 CPU minutes at three
+       corners, Monte Carlo 14 and the faults at least 12, which is over
+       60 minutes on 2 cores before extraction makes the netlist larger.
+     - high
+     - Short forms in CI: the strap-side and mid-span cells only, both SNM
+       curves from one run with steps refined near each lobe, hold
+       bisection from a bracket, and KLU tried. Full sweeps are make
+       targets.
+     - Not built yet: timing of the first extracted tile (one DC sweep, one
+       read cycle) and the minutes of every signoff group recorded on a
+       2-core run.
+   * - R8
+     - With the pull-down shrunk to the access width (0.15/0.13 both), a
+       lone schematic cell still has about 211 mV of read SNM at the
+       typical corner, so the fault pulldown_to_access_width will probably
+       not break the 100 mV row.
+     - medium
+     - None: the design is not weakened to catch a fault. The fault is
+       built as written, and if it survives it stays listed as a miss with
+       the figure it reached.
+     - Partly in this issue: the bitcell sizing study gives the schematic
+       read SNM with the pull-down at access width (figure in
+       doc/bitcell.md, made by ``make study-sizing``). Not built yet: the
+       [[fault]] entry pulldown_to_access_width, run at three corners with
+       its figure recorded.
+
+.. list-table:: Cases from the second review
+   :header-rows: 1
+   :widths: 8 32 12 48
+
+   * - Case
+     - Failing case
+     - Status
+     - Rule the part must follow when it is built
+   * - 1
+     - Every write overwrites DOUT. At the end of a write the controller
+       drops WLEN and WE together, but SE stays high until precharge resets
+       the replica bitline, so for a while SE is high with WE low and the
+       output latch loads the written data.
+     - not built yet (hs_ctrl, hs_out_latch, pattern bench)
+     - At the end of a write the controller drops only WLEN, which releases
+       the write driver, and keeps WE high until DONE is low. The output
+       latch loads only when SE is high and WE is low. The pattern bench
+       checks DOUT after every write.
+   * - 2
+     - The write bench tests only one storage node: it sweeps BL alone, so
+       a cell that writes badly through BLB, or at another position in the
+       row, passes.
+     - not built yet (write bench)
+     - The write bench sweeps BL and BLB in turn, each from the opposite
+       stored value, at every position of the row (short form in CI: the
+       strap-side and mid-span cells, both sides), and reports the lowest
+       trip voltage.
+   * - 3
+     - The retention bench can pass any cell: charge left on the storage
+       nodes keeps the data through a short hold, because at -55 C the
+       leakage is too small to discharge the high node in that time.
+     - not built yet (hold bench)
+     - The hold at V_hold lasts until the storage nodes reach their DC
+       state, which the bench checks rather than assumes; then VDD is
+       restored and the row is read. Both data values are run and the
+       higher retention voltage is reported.

@@ -1,0 +1,65 @@
+"""Floorplan figures of the drawn cells against hand calculations from the layout rules."""
+
+import pathlib
+
+import pytest
+
+from hasp_strap import ground, netlist
+from hasp_strap.cells import bitcell, span, strap
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def test_bitcell_width_by_hand():
+    # knee head half 0.15, pull-down gate 0.13 between 0.04 gaps, Q head 0.30,
+    # access gate between 0.07 gaps, bitline head 0.30: 1.23 um a half, plus Act.b 0.21
+    assert bitcell.geometry(0.13).width == pytest.approx(2 * 1.23 + 0.21)
+    assert bitcell.geometry(0.26).width == pytest.approx(2 * 1.36 + 0.21)
+
+
+def test_bitcell_height_by_hand():
+    # ground line 0.16, M1.e 0.22, strap pad 0.29, M1.b 0.18 to the bitline pad 0.005 above
+    # the strip: strip at 0.845; strip 0.30; access endcap 0.105, Gat.b 0.18, pad 0.30,
+    # Gat.b 0.18, branch 0.13, Gat.d 0.07: PMOS at 2.11; head 0.28, M1.e 0.22, VDD line 0.16
+    g = bitcell.geometry(0.13, 0.13)
+    assert g.nmos_bottom == pytest.approx(0.845)
+    assert g.pmos_bottom == pytest.approx(2.11)
+    assert g.height == pytest.approx(2.77)
+    assert g.width * g.height == pytest.approx(7.3959)
+
+
+@pytest.mark.parametrize("access, pullup", [(0.12, 0.13), (0.27, 0.13), (0.13, 0.12), (0.13, 0.27)])
+def test_bitcell_sizes_outside_range_fail(access, pullup):
+    with pytest.raises(ValueError):
+        bitcell.geometry(access, pullup)
+
+
+def test_strap_width_by_hand():
+    # N+ tie 1.0 um, clear of the neighbours' P+ heads (0.15 into the strap) by Act.b 0.21
+    assert strap.width() == pytest.approx(1.0 + 2 * 0.36)
+
+
+def test_layout_resistances_by_hand():
+    # one knee contact 17 ohm, stub 0.16 wide from the line top 0.16 to the contact at 0.995
+    r_k, r_g = ground.layout_resistances(bitcell.geometry())
+    assert r_k == pytest.approx(17.0 + 0.110 * (0.995 - 0.16) / 0.16, rel=1e-6)
+    # ground line 2.67 um long, 0.32 um wide where two rows share it
+    assert r_g == pytest.approx(0.110 * 2.67 / 0.32, rel=1e-6)
+
+
+def test_span_floorplan_alternates_mirrors():
+    placed, total = span.columns(8, bitcell.geometry())
+    kinds = [c.kind for c in placed]
+    assert kinds == ["dummy", "strap"] + ["bit"] * 8 + ["strap", "dummy"]
+    bits = [c for c in placed if c.kind == "bit"]
+    assert [c.mirrored for c in bits] == [False, True] * 4
+    assert total == pytest.approx(10 * 2.67 + 2 * 1.72)
+
+
+def test_span_netlist_counts_and_committed_copy():
+    text = netlist.span_netlist()
+    lines = text.splitlines()
+    assert sum(" hs_bitcell" in line for line in lines) == 16
+    assert sum(" hs_dummy" in line for line in lines) == 4
+    assert sum(" hs_strap" in line for line in lines) == 4
+    assert (ROOT / "cells" / "hs_span8x2.spice").read_text() == text

@@ -1,0 +1,47 @@
+# hasp-strap
+
+hasp-strap draws SG13G2 1.2 V memory cells with klayout.db and tiles them into hs_sram16x16, a 16 x 16 bit SRAM with ground straps, replica-bitline self-timing and a 3-bit sense-enable trim. The cells of a row share ground through the knee contact of each pull-down and the Metal1 ground line, so the cell beside a ground strap sees a knee imbalance V_edge = I_cell (2 R_k + N/2 R_g) that an isolated bitcell never shows. Every stability figure is therefore taken on extracted layout with the real ground network.
+
+The library now holds the central cells of the array.
+
+| Cell | Content |
+|---|---|
+| hs_bitcell | 6T cell, 2.67 x 2.77 um pitch, knee contacts shared with the mirrored neighbours |
+| hs_dummy | the bitcell with its word line at VSS, Q at VSS and QB at VDD |
+| hs_strap | ground-strap column: Metal1 ground and VDD lines through Via1 to Metal2 straps, a ptap1 and an N+ well tie |
+| hs_span8x2 | one strap span of 8 bit columns between two straps, with a dummy column outside each, in two mirrored rows |
+
+doc/bitcell.md gives the sizing study and the layout, and doc/design_review.rst the review findings and what covers each.
+
+## Set-up
+
+The project needs the chip machine's tools on PATH: KLayout, ngspice, Magic, Netgen and the sign-off command `signoff`, with the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk). Python packages are in requirements.txt.
+
+On a fresh machine:
+
+    make          # every GDS in build/gds and every generated netlist in build/netlist
+    make test     # pytest, then signoff run signoff/sram16x16.toml; fails when signoff fails
+
+`signoff` is the sign-off of this project. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the rows of signoff/pending, each with its reason. .ci/run installs what CI uses, prints signoff/pending and calls `make test`.
+
+## Other targets
+
+| Target | What it does |
+|---|---|
+| `make study-sizing` | the bitcell sizing study at schematic level, writing doc/studies/bitcell_sizing.csv |
+| `make clean` | removes build/ |
+
+## Layout
+
+| Path | Content |
+|---|---|
+| hasp_strap/tech.py | every layer number and layout rule the library uses |
+| hasp_strap/devices.py | the kit's PCells, contacts, vias and pins |
+| hasp_strap/cells/ | one module a cell |
+| hasp_strap/build.py | writes build/gds/CELL.gds, run under `klayout -zz -r` |
+| hasp_strap/netlist.py | types out the array schematics |
+| hasp_strap/ground.py | the R_eff and V_edge hand model |
+| hasp_strap/analysis/ | butterfly (static noise margin) |
+| cells/ | schematics, hand-written but for hs_span8x2.spice, which netlist.py writes |
+| benches/ | ngspice decks and their scripts |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
