@@ -22,6 +22,7 @@ model leaves it out too.
 Command line:
 
     python3 -m hasp_strap.ground --rk OHM --rg OHM --span N --icell-ua UA
+    python3 -m hasp_strap.ground --from-layout --span N --icell-ua UA
 """
 
 import argparse
@@ -124,13 +125,26 @@ def main(argv=None):
         prog="python3 -m hasp_strap.ground",
         description="R_eff and V_edge of the ground hand model "
                     "(Kato et al., section II-A, equations (1) and (2)).")
-    parser.add_argument("--rk", type=float, required=True, help="knee resistance R_k, ohm")
-    parser.add_argument("--rg", type=float, required=True, help="ground-line resistance R_g per cell, ohm")
+    parser.add_argument("--rk", type=float, help="knee resistance R_k, ohm")
+    parser.add_argument("--rg", type=float, help="ground-line resistance R_g per cell, ohm")
+    parser.add_argument("--from-layout", action="store_true",
+                        help="take R_k and R_g from the drawn bitcell row")
     parser.add_argument("--span", type=int, required=True, help="strap span N, bit columns")
     parser.add_argument("--icell-ua", type=float, required=True, help="cell read current I_cell, uA")
     args = parser.parse_args(argv)
+    if args.from_layout == (args.rk is not None or args.rg is not None):
+        parser.error("give either --rk and --rg, or --from-layout")
     try:
-        r_eff = effective_resistance(args.rk, args.rg, args.span)
+        if args.from_layout:
+            from hasp_strap.cells import bitcell
+            r_k, r_g = layout_resistances(bitcell.geometry())
+            print(f"r_k_ohm = {r_k:.6g}")
+            print(f"r_g_ohm = {r_g:.6g}")
+        elif args.rk is None or args.rg is None:
+            parser.error("give both --rk and --rg")
+        else:
+            r_k, r_g = args.rk, args.rg
+        r_eff = effective_resistance(r_k, r_g, args.span)
         v_edge = edge_voltage(args.icell_ua * 1e-6, r_eff)
     except ValueError as err:
         parser.error(str(err))

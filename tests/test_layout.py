@@ -63,3 +63,16 @@ def test_span_netlist_counts_and_committed_copy():
     assert sum(" hs_dummy" in line for line in lines) == 4
     assert sum(" hs_strap" in line for line in lines) == 4
     assert (ROOT / "cells" / "hs_span8x2.spice").read_text() == text
+
+
+def test_ground_command_from_layout(capsys):
+    ground.main(["--from-layout", "--span", "8", "--icell-ua", "53.9"])
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    r_eff = 2 * (17.0 + 0.110 * 0.835 / 0.16) + 8 / 2 * 0.110 * 2.67 / 0.32
+    assert float(figures["r_eff_ohm"]) == pytest.approx(r_eff, rel=1e-4)
+    assert float(figures["v_edge_mv"]) == pytest.approx(53.9e-3 * r_eff, rel=1e-4)
+
+
+def test_ground_command_refuses_both_sources():
+    with pytest.raises(SystemExit):
+        ground.main(["--from-layout", "--rk", "17", "--span", "8", "--icell-ua", "53.9"])
