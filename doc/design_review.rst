@@ -5,7 +5,8 @@ The first table keeps the faults R1 to R8 that the review of the plan found
 before any design work: the failing case, its severity, the fix or the
 reason for none, and the test or run that covers it. The second table keeps
 three cases found later by reading the plan, with nothing simulated; each
-names the rule that its part must follow when it is built. "Not built yet"
+names the rule that its part must follow when it is built, and the rule also
+stands in the reason of that part's row in signoff/pending. "Not built yet"
 means that a later part of the project builds the covering test, and names it.
 
 .. list-table:: Faults found by the review of the plan
@@ -94,9 +95,11 @@ means that a later part of the project builds the covering test, and names it.
        only LU.a and LU.b open as pending rows starting 'tool:', because
        signoff checks a tapless cell only as a row cell, which needs a LEF
        site and a routed block. The latch-up check measures LU.a as well.
-     - Partly in this issue: ``signoff run`` passes hs_span8x2 on every
-       rule, LU.a and LU.b included, while the lone hs_bitcell and hs_dummy
-       keep LU.a and LU.b as pending rows starting 'tool:'. Not built yet:
+     - Built: ``signoff run`` passes hs_span8x2 on every rule, LU.a and
+       LU.b included, while the lone hs_bitcell and hs_dummy keep LU.a and
+       LU.b as pending rows starting 'tool:'. hs_strap ties the NWell with
+       an N+ tie of its own rather than the kit's ntap1, whose nBuLay makes
+       Magic extract the neighbouring pull-up sources as pnpMPA. Not built yet:
        drc of hs_replica, the periphery and the tile, and the latch-up
        check with its planted cases (an NMOS 21 um from a ptap and a PMOS
        21 um from an ntap must fail, the same at 19 um must pass).
@@ -123,7 +126,7 @@ means that a later part of the project builds the covering test, and names it.
      - None: the design is not weakened to catch a fault. The fault is
        built as written, and if it survives it stays listed as a miss with
        the figure it reached.
-     - Partly in this issue: the bitcell sizing study gives the schematic
+     - Built: the bitcell sizing study gives the schematic
        read SNM with the pull-down at access width (figure in
        doc/bitcell.md, made by ``make study-sizing``). Not built yet: the
        [[fault]] entry pulldown_to_access_width, run at three corners with
