@@ -11,7 +11,7 @@ The library now holds the central cells of the array.
 | hs_strap | ground-strap column: Metal1 ground and VDD lines through Via1 to Metal2 straps, a ptap1 and an N+ well tie |
 | hs_span8x2 | one strap span of 8 bit columns between two straps, with a dummy column outside each, in two mirrored rows |
 
-doc/bitcell.md gives the sizing study and the layout, and doc/design_review.rst the review findings and what covers each.
+The bench cellsnm runs the read and hold butterflies on the extracted lone bitcell at every corner of the specification. doc/bitcell.md gives the sizing study, the layout, the ground network of the drawn row and the extracted figures, and doc/design_review.rst the review findings and what covers each.
 
 ## Set-up
 

@@ -1,7 +1,6 @@
 # hs_bitcell
 
-The 6T bitcell of hs_sram16x16, drawn under ordinary SG13G2 logic rules: two pull-down NMOS, two access NMOS and two pull-up PMOS (sg13_lv_nmos, sg13_lv_pmos).
-
+The 6T bitcell of hs_sram16x16, drawn under ordinary SG13G2 logic rules: two pull-down NMOS, two access NMOS and two pull-up PMOS (sg13_lv_nmos, sg13_lv_pmos), all placed as the kit's PCells. This note gives the sizing study, the layout of the cell and of the cells that surround it in the array (hs_dummy, hs_strap and hs_span8x2), the ground network of the drawn row, and the first figures from the extracted cell.
 ## Sizing study
 
 The sizing was set at schematic level, before layout, by `make study-sizing`, which runs `python3 -m hasp_strap.studies.sizing --out build/study/sizing`. The study writes one ngspice deck per corner and sizing point into a folder of its own under build/study/sizing/, runs ngspice in batch with one thread (four runs at a time), and writes the table doc/studies/bitcell_sizing.csv. Every figure in this section comes from that table, and so from `make study-sizing`. The cell is an isolated schematic cell with ideal supplies and no wiring. The in-array figures that the specification judges come from the benches on the extracted tile. There the real ground network moves these figures, and at the cell beside a strap it costs read stability (Kato et al., "SRAM Cell Stability Under the Influence of Parasitic Resistances and Data Holding Voltage as a Stability Prober", section II-A).
@@ -113,3 +112,74 @@ The figure that predicts the fault is read_snm_mv of the point pd_at_access_widt
 - Its lowest figure at a process corner is 178.2 mV, at fs.
 
 At schematic level the fault does not break the 100 mV read_snm row. To break it, the array would have to take about 100 mV from the cell, far more than the 20 mV edge_imbalance row allows the ground network to cost. The fault is expected to survive and to stay on the pending list with the figure that its run reaches, once the snm bench on the tile exists.
+
+## Layout
+
+The cell is 2.67 um wide and 2.77 um tall, 7.40 um2 at pitch (`make`, which prints each cell's size, and tests/test_layout.py, which repeats the sums by hand). It tiles mirrored about both axes. The A half holds the pull-down DA, the access device TA, the pull-up PA, the node Q and the bitline BL on the left, and the B half is its mirror image on the right.
+
+| Layer | Use in the cell |
+|---|---|
+| Activ | one horizontal NMOS strip (knee, DA, Q, TA, BL on each half) and one PMOS strip (VDD, PA, Q) |
+| GatPoly | the inverter gates, run straight from the NMOS to the PMOS strip; two branches for the cross-couple; a bar that joins TA and TB below the NMOS strip |
+| Metal1 | the ground line along the bottom edge, the VDD line along the top edge, the knee and VDD stubs on the side edges, the storage nodes, the pads under the bitline and word-line vias |
+| Metal2 | BL and BLB, vertical and the full cell height; the pad of the word-line strap |
+| Metal3 | the word line, horizontal and the full cell width, strapped to the poly bar in the middle of every cell |
+
+From the bottom up:
+
+- The ground line takes the lower 0.16 um of the cell, and the mirrored row below draws the other half, so the line is 0.32 um wide in the array.
+- The word-line strap sits in the middle of the cell, between the ground line and the NMOS strip: a contact on the poly bar, Via1, a Metal2 pad between the bitlines and Via2 to the Metal3 word line.
+- The NMOS strip starts 0.845 um up. The pull-down sources (the knee nodes) sit on the left and right cell edges, so mirrored neighbours in a row share one knee contact, and a Metal1 stub on the edge takes it down to the ground line. The bitline vias stand beside the bitline heads, over the access gates, on a Metal1 pad that reaches the heads' contacts. That moves BL and BLB 0.2 um out from the middle, so that the Metal2 pad of the word-line strap clears them by 0.26 um.
+- Between the strips, the gate of each inverter reaches the opposite storage node through a poly branch ending in a contact pad: gate A to QB on the lower branch, gate B to Q on the upper one. The branches must clear the access devices' endcaps and each other's pads by 0.18 um, and that sets the 0.965 um between the strips. The NWell rules alone would allow 0.62 um.
+- The PMOS strip starts 2.11 um up, with the pull-up sources on the cell edges, shared like the knees, and the VDD line along the top edge, shared with the mirrored row above. The NWell and pSD run the full width of the cell from the PMOS strip to the top edge, so that they join those of the neighbours in both directions.
+
+The cell has no taps. It labels VDD on its NWell (NWell.pin) and VSS on the substrate (text on layer 40/25) besides its metal pins, and the sign-off configuration takes those pieces as joined by the level above (`joined = ["VDD", "VSS"]`). The lone cell then passes lvs, and its drc fails only on the latch-up rules LU.a and LU.b, which a tapless array cell must fail. Those two items stay open as 'tool:' rows of signoff/pending, and hs_span8x2 stands in.
+
+### Area
+
+The stretch row bitcell_area asks for at most 6 um2, and the cell misses it. signoff prints 9.94 um2 for hs_bitcell.area_um2, because it measures the bounding box of the lone cell, and the NWell reaches 0.46 um past each side edge to enclose the shared pull-up source heads. The figure that sets the density of the array is the pitch, 7.40 um2. Three choices cost the area, and each would have to change to reach 6 um2:
+
+- The kit's one-gate PCells draw a 0.3 um head on every source and drain, with poly endcaps of 0.18 um (0.30 um device) and 0.105 um (0.15 um device) on both sides.
+- The word line is strapped to Metal3 in every cell, and the strap's Metal1 pad must clear the ground line by M1.e (0.22 um), because the shared line is wider than 0.3 um.
+- The cross-couple is two poly branches one above the other, which makes the gap between the strips 0.345 um taller than the NWell rules need.
+
+### hs_dummy
+
+The dummy is the bitcell drawn with its word-line pad tied down to the ground line and without the Metal2 and Metal3 of the strap, Q tied to the ground line and QB to the VDD line. Its access devices never open, so it loads a bitline like a bitcell but never switches. In a dummy row it sits on the bitlines of its column. In hs_span8x2 the dummy columns keep their own bitlines as the ports BL_DUMMY_LEFT, BLB_DUMMY_LEFT, BL_DUMMY_RIGHT and BLB_DUMMY_RIGHT, for the tile to tie.
+
+### hs_strap
+
+The strap column is 1.72 um wide and one bitcell row tall. The row's Metal1 ground and VDD lines run through it, and each drops through two Via1 to a vertical Metal2 strap, 0.38 um wide (VSS on the left, VDD on the right). A ptap1 of 0.78 x 0.78 um sits on the ground line and an N+ tie of 1.0 x 0.3 um with three contacts sits on the VDD line. Both are centred on the row's edge, so that the mirrored row above or below shares them, and the NWell of the strap joins the NWell bands of the bitcells on both sides.
+
+The N+ tie is drawn from Activ, Cont and Metal1 instead of with the kit's ntap1 PCell. ntap1 always draws nBuLay under the tap, and Magic's extraction deck takes any P+ Activ within 1.05 um of a small nBuLay island inside NWell for the emitter of a pnpMPA. Beside the strap that is the source head of a pull-up, so with ntap1 the first extraction of hs_span8x2 found two pnpMPA and five pull-ups too few. Keeping the heads 1.05 um away would need a strap about 3.9 um wide.
+
+hs_strap holds no device, and signoff's lvs refuses a schematic without devices. That item stays open as a 'tool:' row, and the lvs of hs_span8x2, which holds four straps in context, stands in.
+
+### hs_span8x2
+
+The span array is a dummy column, a strap, 8 bit columns, a strap and a dummy column, in two rows mirrored about their shared VDD line: 31.06 x 6.38 um. Its schematic cells/hs_span8x2.spice is typed out by `python3 -m hasp_strap.netlist` from the floorplan in hasp_strap/cells/span.py, and the sign-off run checks that the committed copy equals the one just built ([[rebuilt]]). In `signoff run signoff/sram16x16.toml` it passes drc on every rule, LU.a and LU.b included, and lvs with 120 devices and 24 ports. The middle of the span lies 4 x 2.67 + 0.86 = 11.5 um from the nearest tie, within the 20 um of LU.a and LU.b.
+
+## Ground network of the drawn row
+
+The hand model in hasp_strap/ground.py counts the row from the layout (`python3 -m hasp_strap.ground --from-layout --span 8 --icell-ua 53.9`):
+
+| Figure | Value | How it is counted |
+|---|---|---|
+| R_k | 17.57 ohm | one 17 ohm knee contact, and a Metal1 stub 0.16 um wide and 0.835 um long from the contact to the ground line (5.2 squares at 110 mohm) |
+| R_g | 0.918 ohm | 2.67 um of ground line, 0.32 um wide where two rows share it |
+| R_eff | 38.8 ohm | 2 R_k + N/2 R_g with N = 8 |
+| V_edge | 2.09 mV | R_eff times the read current of 53.9 uA at the typical corner from the sizing study |
+
+The contact dominates R_k, and R_eff is 18 times smaller than in the 0.8 um array of Kato et al. (702 ohm, Table I), because the salicided Activ and the Metal1 ground line leave only the contact. Magic's extraction leaves out the silicided Activ resistance, so the hand model does too. The in-array figure, edge_imbalance on the extracted tile, is not built yet.
+
+## Extracted cell
+
+The bench cellsnm (benches/cellsnm.sp with benches/cellsnm.py) runs the read and hold butterflies on the extracted lone bitcell with wire resistance (`parasitics = "rc"`). Two copies of the cell are simulated, one with Q forced and QB read and one the other way round, because ngspice cannot move a source between sweeps. The forcing sources are the bench's only ideal elements. The figures print as the stretch rows cell_read_snm and cell_hold_snm of `signoff run signoff/sram16x16.toml`, and `signoff sim signoff/sram16x16.toml cellsnm --corner CORNER` gives one corner.
+
+| Corner | Read SNM, extracted | Hold SNM, extracted | Read SNM, schematic (`make study-sizing`) |
+|---|---|---|---|
+| typical | 227.8 mV | 486.5 mV | 228.2 mV |
+| slow | 206.7 mV | 442.0 mV | 206.9 mV |
+| fast | 241.8 mV | 515.0 mV | 242.5 mV |
+
+The extracted cell agrees with the schematic within 0.3%, well inside the 20% that the two may differ. The lone cell carries only 2.9 fF of wiring (hs_bitcell.wiring_fF), and its read current does not flow through a shared ground line, so the isolated butterfly cannot show what the array costs. That is the work of the in-array benches on the tile.
