@@ -1,8 +1,4 @@
-"""Write build/gds/CELL.gds for every cell of the library.
-
-Run under KLayout, which loads the kit's PCells:
-    KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd out=build/gds -r hasp_strap/build.py
-"""
+"""Write build/gds/CELL.gds for every cell; run under `klayout -zz -r` for the kit's PCells."""
 
 import os
 import sys

@@ -83,16 +83,6 @@ def well_tie(layout, cell, x, y, width, contacts):
     box(layout, cell, "Metal1", x - reach, y - endcap, x + reach, y + endcap)
 
 
-def poly_contact(layout, cell, x, y):
-    """Cont on GatPoly centred on (x, y), with the poly pad and a Metal1 pad."""
-    half = tech.CONT_SIZE / 2
-    pad = half + tech.POLY_OVER_CONT
-    box(layout, cell, "GatPoly", x - pad, y - pad, x + pad, y + pad)
-    box(layout, cell, "Cont", x - half, y - half, x + half, y + half)
-    m1 = half + tech.M1_ENDCAP_CONT
-    box(layout, cell, "Metal1", x - half, y - m1, x + half, y + m1)
-
-
 def via(layout, cell, lower, x, y, vertical_endcap=True):
     """Via from Metal(n) to Metal(n+1) centred on (x, y), with enclosing pads on both metals.
 

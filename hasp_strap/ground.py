@@ -1,29 +1,8 @@
-"""Hand model of the ground network of a row of bitcells.
+"""Hand model of a row's ground network (Kato et al., "SRAM Cell Stability Under the
+Influence of Parasitic Resistances and Data Holding Voltage as a Stability Prober", section II-A).
 
-Kato et al., "SRAM Cell Stability Under the Influence of Parasitic
-Resistances and Data Holding Voltage as a Stability Prober", section II-A,
-equations (1) and (2):
-
-    R_eff  = 2 R_k + N/2 R_g
-    V_edge = I_cell R_eff
-
-R_k is the knee resistance (the source of a pull-down transistor to the
-Metal1 ground line; mirrored neighbours share one knee contact, hence the
-factor 2), R_g is the ground-line resistance across one cell, N is the strap
-span in bit columns and I_cell is the read current of one cell.  V_edge is
-the knee imbalance of the cell beside a strap with All-Low data.
-
-R_k and R_g of our own layout come from contact, via and square counts and
-the kit's figures (SG13G2 Process Specification, sections 2.13 and 2.14),
-which are also the typical values of Magic's extraction deck.  Magic's
-extraction leaves out the resistance of the silicided Activ, so this hand
-model leaves it out too.
-
-Command line:
-
-    python3 -m hasp_strap.ground --rk OHM --rg OHM --span N --icell-ua UA
-    python3 -m hasp_strap.ground --from-layout --span N --icell-ua UA
-"""
+Magic's extraction leaves out the resistance of the silicided Activ, so this model leaves it out
+too, and R_k is the knee contacts plus the Metal1 run to the ground line."""
 
 import argparse
 import math

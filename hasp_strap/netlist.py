@@ -1,9 +1,4 @@
-"""Type out the schematics of the arrays from the cell schematics and the floorplan.
-
-    python3 -m hasp_strap.netlist build/netlist
-
-The committed copy in cells/ is held equal to the one just built by the sign-off run.
-"""
+"""Type out the schematics of the arrays from the floorplan and the cell schematics."""
 
 import argparse
 import os
@@ -35,7 +30,7 @@ def span_netlist(name="hs_span8x2", columns=8, rows=2, access_length=0.13, pullu
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.strip().splitlines()[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", help="folder for the schematics")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)

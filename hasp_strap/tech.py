@@ -31,61 +31,33 @@ LAYERS = {
 DBU = 0.001
 
 # Layout rules (SG13G2 Layout Rules, section in brackets)
-ACTIV_WIDTH = 0.15                 # Act.a (5.5)
 ACTIV_SPACE = 0.21                 # Act.b (5.5)
-GATE_LENGTH_MIN = 0.13             # Gat.a1 (5.8)
 POLY_WIDTH = 0.13                  # Gat.a (5.8)
 POLY_SPACE = 0.18                  # Gat.b (5.8)
-POLY_ENDCAP = 0.18                 # Gat.c (5.8)
 POLY_TO_ACTIV = 0.07               # Gat.d (5.8)
-POLY_AREA = 0.09                   # Gat.e (5.8)
-ACTIV_AREA = 0.122                 # Act.d (5.5)
-SD_EXTENSION = 0.23                # Act.c (5.5)
 
 CONT_SIZE = 0.16                   # Cnt.a (5.14)
 CONT_SPACE = 0.18                  # Cnt.b (5.14)
 ACTIV_OVER_CONT = 0.07             # Cnt.c (5.14)
 POLY_OVER_CONT = 0.07              # Cnt.d (5.14)
-POLY_CONT_TO_ACTIV = 0.14          # Cnt.e (5.14)
-ACTIV_CONT_TO_POLY = 0.11          # Cnt.f (5.14)
-PSD_TO_NSD_CONT = 0.09             # Cnt.g1 (5.14)
-PSD_OVER_PSD_CONT = 0.09           # Cnt.g2 (5.14)
 
-M1_WIDTH = 0.16                    # M1.a (5.16)
 M1_SPACE = 0.18                    # M1.b (5.16)
-M1_OVER_CONT = 0.0                 # M1.c (5.16)
 M1_ENDCAP_CONT = 0.05              # M1.c1 (5.16)
-M1_AREA = 0.09                     # M1.d (5.16)
 M1_WIDE_SPACE = 0.22               # M1.e (5.16), beside lines wider than 0.3
 
-MN_WIDTH = 0.20                    # Mn.a (5.17)
-MN_SPACE = 0.21                    # Mn.b (5.17)
 MN_OVER_VIA = 0.005                # Mn.c (5.17)
 MN_ENDCAP_VIA = 0.05               # Mn.c1 (5.17)
-MN_AREA = 0.144                    # Mn.d (5.17)
-MN_WIDE_SPACE = 0.24               # Mn.e (5.17), beside lines wider than 0.39
 
-VIA_SIZE = 0.19                    # V1.a, Vn.a (5.18, 5.19)
-VIA_SPACE = 0.22                   # V1.b, Vn.b (5.18, 5.19)
+VIA_SIZE = 0.19                    # V1.a, Vn.a (5.19, 5.20)
+VIA_SPACE = 0.22                   # V1.b, Vn.b (5.19, 5.20)
 M1_OVER_VIA1 = 0.01                # V1.c (5.19)
 M1_ENDCAP_VIA1 = 0.05              # V1.c1 (5.19)
 
-NWELL_WIDTH = 0.62                 # NW.a (5.1)
-NWELL_SPACE = 0.62                 # NW.b (5.1)
 NWELL_OVER_PACTIV = 0.31           # NW.c (5.1)
 NWELL_TO_NACTIV = 0.31             # NW.d (5.1)
 NWELL_OVER_NTIE = 0.24             # NW.e (5.1)
-NWELL_TO_PTIE = 0.24               # NW.f (5.1)
 
-PSD_WIDTH = 0.31                   # pSD.a (5.10)
-PSD_SPACE = 0.31                   # pSD.b (5.10)
 PSD_OVER_PACTIV_NWELL = 0.18       # pSD.c (5.10)
-PSD_OVER_PACTIV_PWELL = 0.03       # pSD.c1 (5.10)
-PSD_TO_NACTIV_PWELL = 0.18         # pSD.d (5.10)
 PSD_TO_NACTIV_NWELL = 0.03         # pSD.d1 (5.10)
-PSD_OVER_PGATE = 0.30              # pSD.i (5.10)
-PSD_TO_NGATE = 0.30                # pSD.j (5.10)
-PSD_AREA = 0.25                    # pSD.k (5.10)
 
 
-LATCHUP_TIE_DISTANCE = 20.0        # LU.a, LU.b (7.2.2)

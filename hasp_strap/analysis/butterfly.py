@@ -1,39 +1,4 @@
-"""Static noise margin from two transfer curves (Seevinck's largest square).
-
-Curve 1 is V(QB) as a function of a forced V(Q); curve 2 is V(Q) as a
-function of a forced V(QB).  Both are drawn in the (Q, QB) plane: curve 1 as
-the points (x1, y1) and curve 2, mirrored, as the points (y2, x2).  The two
-curves cross three times in a bistable cell and enclose two lobes; the static
-noise margin of each lobe is the side of the largest axis-parallel square that
-fits in it.
-
-Method.  Take the lines Q - QB = c (slope +1, the 45 degree rotation of
-Seevinck et al.).  Each curve meets each such line once, as long as its slope
-stays below 1 (an inverter's transfer curve falls), so along c each curve is a
-single-valued function Q_k(c).  The region above a falling curve is closed
-under moving up and right, the region below it under moving down and left, so
-a square fits in a lobe exactly when its lower-left and upper-right corners
-do, and the largest square has those two corners on the two curves, on one
-line Q - QB = c.  On that line the side of the square equals the difference
-of the Q coordinates, so
-
-    side(lobe) = max over c in the lobe of |Q_1(c) - Q_2(c)|.
-
-The curves are read as piecewise linear between their samples, so
-Q_1(c) - Q_2(c) is piecewise linear between the union of the breakpoints and
-its maximum sits on one of them: the result is exact for piecewise-linear
-input, with no grid of its own.
-
-Lobe A is the lobe with Q low and QB high (c below the metastable crossing),
-lobe B the one with Q high.  Swapping the two curves mirrors the plane about
-the diagonal and swaps the lobes.
-
-Every failure raises ButterflyError (a ValueError): a missing, empty or
-garbled file, curves of mismatched length or with non-finite values, a curve
-whose slope reaches 1 (no single crossing per 45 degree line), curves that do
-not overlap, and curves that do not cross into two lobes (monostable).  A
-failure never comes out as a margin of 0.
-"""
+"""Static noise margin of a butterfly (Seevinck's largest square)."""
 
 from __future__ import annotations
 
@@ -143,7 +108,16 @@ def snm(x1, y1, x2, y2, eps: float = DEFAULT_EPS) -> tuple[float, float, float]:
     x2, y2: curve 2, forced V(QB) and the resulting V(Q).
     Returns (snm, lobe_a, lobe_b): the smaller of the two lobes, the lobe with
     Q low (QB high) and the lobe with Q high.  Raises ButterflyError when the
-    curves do not enclose two lobes larger than eps.
+    curves do not enclose two lobes larger than eps, and never returns 0 for
+    a failure.
+
+    Along each line Q - QB = c a falling transfer curve is met once, so each
+    curve is a function Q_k(c). A square fits in a lobe exactly when its
+    lower-left and upper-right corners do, so the largest square has both
+    corners on the curves on one such line, and its side is the largest
+    |Q_1(c) - Q_2(c)| over the lobe. Between samples the curves are taken as
+    piecewise linear, so that maximum sits on a breakpoint and is exact for
+    piecewise-linear input.
     """
     x1, y1 = _as_curve(x1, y1, "curve 1")
     x2, y2 = _as_curve(x2, y2, "curve 2")

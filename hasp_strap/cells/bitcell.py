@@ -1,10 +1,4 @@
-"""hs_bitcell: the 6T cell, drawn to tile mirrored about both axes.
-
-The A half (pull-down DA, access TA, pull-up PA, node Q, bitline BL) is drawn on the left and
-mirrored about the cell's centre line for the B half. The pull-down sources (knee nodes) sit on
-the left and right cell edges, so that mirrored neighbours in a row share one knee contact. The
-NMOS strip lies above the row's ground line, the PMOS strip below the VDD line, and both supply
-lines are shared with the mirrored row above or below."""
+"""hs_bitcell: the 6T cell, drawn to tile mirrored about both axes."""
 
 from dataclasses import dataclass
 
@@ -129,7 +123,7 @@ def geometry(access_length=0.13, pullup_length=0.13):
 
 
 class Painter:
-    """Boxes drawn on the A side and repeated mirrored on the B side."""
+    """Boxes drawn on the A side (DA, TA, PA, Q, BL on the left) and mirrored onto the B side."""
 
     def __init__(self, layout, cell, g):
         self.layout, self.cell, self.g = layout, cell, g
@@ -169,24 +163,28 @@ def cross_couple(paint, g, layout, cell):
     # gate A to QB, low branch
     paint.one("GatPoly", g.gate_a[0], low, pad_qb[0], low + tech.POLY_WIDTH)
     paint.one("GatPoly", pad_qb[0], low, pad_qb[1], low + PAD)
-    devices.box(layout, cell, "Cont", pad_qb[0] + 0.07, low + 0.07, pad_qb[1] - 0.07, low + 0.23)
+    enclosure, cont = tech.POLY_OVER_CONT, tech.CONT_SIZE
+    devices.box(layout, cell, "Cont", pad_qb[0] + enclosure, low + enclosure,
+                pad_qb[1] - enclosure, low + enclosure + cont)
 
     # gate B to Q, high branch
     gate_b = g.mirror(*g.gate_a)
     paint.one("GatPoly", pad_q[1], high, gate_b[1], high + tech.POLY_WIDTH)
     pad_top = high + tech.POLY_WIDTH
     paint.one("GatPoly", pad_q[0], pad_top - PAD, pad_q[1], pad_top)
-    devices.box(layout, cell, "Cont", pad_q[0] + 0.07, pad_top - 0.23, pad_q[1] - 0.07, pad_top - 0.07)
+    devices.box(layout, cell, "Cont", pad_q[0] + enclosure, pad_top - enclosure - cont,
+                pad_q[1] - enclosure, pad_top - enclosure)
 
     # storage node metal: NMOS drain, poly pad, PMOS drain
     q, drain = g.q_metal, g.pmos_drain_metal
     strip = g.nmos_bottom + 0.02
     pmos_metal_top = g.pmos_bottom + HEAD - 0.02
-    for pad, cont_bottom, mirrored in ((pad_q, pad_top - 0.23, False), (pad_qb, low + 0.07, True)):
+    for pad, cont_bottom, mirrored in ((pad_q, pad_top - enclosure - cont, False),
+                                       (pad_qb, low + enclosure, True)):
         shapes = [
             (q[0], strip, q[1], cont_bottom + tech.CONT_SIZE + tech.M1_ENDCAP_CONT),
-            (q[0], cont_bottom - tech.M1_ENDCAP_CONT, (pad[1] - 0.07) if not mirrored else
-             g.mirror(*pad)[1] - 0.07, cont_bottom + tech.CONT_SIZE + tech.M1_ENDCAP_CONT),
+            (q[0], cont_bottom - tech.M1_ENDCAP_CONT, (pad if not mirrored else g.mirror(*pad))[1]
+             - enclosure, cont_bottom + tech.CONT_SIZE + tech.M1_ENDCAP_CONT),
             (drain[0], cont_bottom - tech.M1_ENDCAP_CONT, drain[1], pmos_metal_top),
         ]
         for left, bottom, right, top in shapes:

@@ -1,7 +1,4 @@
-"""hs_span8x2: one strap span of bitcells between two hs_strap columns, in mirrored rows.
-
-This is the smallest array in which the tapless bitcell and dummy meet the latch-up rules, so it
-is drawn and signed off as a cell of its own. A dummy column stands outside each strap."""
+"""hs_span8x2: one strap span of bitcells between two hs_strap columns, in mirrored rows."""
 
 from dataclasses import dataclass
 

@@ -1,13 +1,4 @@
-"""hs_strap: the ground-strap and tap column, one bitcell row tall.
-
-It stands between two mirrored bitcells. The row's Metal1 ground and VDD lines run through it and
-drop through Via1 to vertical Metal2 VSS and VDD straps. A ptap1 ties the substrate under the
-ground line and an N+ tie ties the row's NWell under the VDD line. Both sit on the row's edge, so
-that the mirrored row above or below shares them.
-
-The NWell tie is drawn from Activ, Cont and Metal1 rather than with the kit's ntap1, because
-ntap1 always draws nBuLay, and Magic's extraction deck turns any P+ Activ within 1.05 um of a small
-nBuLay island into a pnpMPA. Here that would take the source heads of the neighbouring pull-ups."""
+"""hs_strap: the ground-strap and tap column, one bitcell row tall."""
 
 from hasp_strap import devices, tech
 from hasp_strap.cells.bitcell import SUPPLY
@@ -34,8 +25,11 @@ def strap_x(total):
 
 
 def place_taps(layout, cell, total, g):
+    """Both ties sit on the row's edge, so the mirrored row above or below shares them."""
     ptap = devices.ptap(layout, TAP_LENGTH, TAP_LENGTH)
     devices.place(cell, ptap, total / 2 - TAP_LENGTH / 2, -TAP_LENGTH / 2)
+    # Draw the NWell tie ourselves: the kit's ntap1 always adds nBuLay, and Magic's extraction
+    # deck then takes the neighbouring pull-up source heads for pnpMPA emitters.
     devices.well_tie(layout, cell, total / 2, g.height, NTIE_WIDTH, NTIE_CONTACTS)
 
 

@@ -1,28 +1,4 @@
-"""Bitcell sizing study at schematic level (make study-sizing).
-
-    python3 -m hasp_strap.studies.sizing --out build/study/sizing
-
-For every corner and every sizing point this writes one ngspice deck of a 6T
-cell (sg13_lv_nmos pull-down and access, sg13_lv_pmos pull-up) into a folder
-of its own, runs ngspice in batch with one thread (at most 4 runs at once),
-and measures:
-
-  read SNM     butterfly with the word line and both bitlines at VDD: Q forced
-               by a source and QB read, then QB forced and Q read (the source
-               overrides the inverter, the loop is not cut)
-  hold SNM     the same butterfly with the word line low
-  write trip   BL swept down from VDD, BLB at VDD, word line high, the cell
-               holding Q = 1: the BL voltage at which it flips; and the mirror
-               case, BLB swept with Q = 0
-  read current current out of BL at VDD, word line at VDD, Q low (the access
-               device in series with the pull-down)
-
-It writes results.csv in the output folder, the committed table
-doc/studies/bitcell_sizing.csv, and prints the table.  Any run that fails
-(ngspice error, short or garbled output, a state that does not hold, a cell
-that does not flip, a butterfly without two lobes) stops the study with a
-non-zero exit; no figure is written as 0 for a failure.
-"""
+"""Bitcell sizing study at schematic level, run by `make study-sizing`."""
 
 from __future__ import annotations
 

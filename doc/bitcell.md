@@ -153,7 +153,7 @@ The strap column is 1.72 um wide and one bitcell row tall. The row's Metal1 grou
 
 The N+ tie is drawn from Activ, Cont and Metal1 instead of with the kit's ntap1 PCell. ntap1 always draws nBuLay under the tap, and Magic's extraction deck takes any P+ Activ within 1.05 um of a small nBuLay island inside NWell for the emitter of a pnpMPA. Beside the strap that is the source head of a pull-up, so with ntap1 the first extraction of hs_span8x2 found two pnpMPA and five pull-ups too few. Keeping the heads 1.05 um away would need a strap about 3.9 um wide.
 
-hs_strap holds no device, and signoff's lvs refuses a schematic without devices. That item stays open as a 'tool:' row, and the lvs of hs_span8x2, which holds four straps in context, stands in.
+hs_strap holds no device, and signoff's lvs refuses a schematic without devices. That item stays open as a 'tool:' row, and the lvs of hs_span8x2, which holds two strap columns (four instances) between bitcells, stands in.
 
 ### hs_span8x2
 
