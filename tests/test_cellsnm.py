@@ -64,24 +64,23 @@ def test_prints_both_margins_of_synthetic_curves(tmp_path):
     assert values["hold_snm_mv"] == pytest.approx(400.0, abs=0.1)
 
 
-def test_fails_on_missing_curve(tmp_path):
-    write_butterflies(tmp_path)
-    (tmp_path / "hold_force_qb.dat").unlink()
-    result = run_post(tmp_path)
-    assert result.returncode != 0
-    assert "hold_force_qb.dat" in result.stderr
-    assert result.stdout == ""
+def remove(path):
+    path.unlink()
 
 
-def test_fails_on_garbled_curve(tmp_path):
-    write_butterflies(tmp_path)
-    path = tmp_path / "read_force_q.dat"
+def garble(path):
     lines = path.read_text().splitlines()
     lines[600] = " 6.0000000000e-01  Error: timestep too small"
     path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("damage, name", [(remove, "hold_force_qb.dat"), (garble, "read_force_q.dat")])
+def test_fails_on_missing_or_garbled_curve(tmp_path, damage, name):
+    write_butterflies(tmp_path)
+    damage(tmp_path / name)
     result = run_post(tmp_path)
     assert result.returncode != 0
-    assert "read_force_q.dat" in result.stderr
+    assert name in result.stderr
     assert result.stdout == ""
 
 
