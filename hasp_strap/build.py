@@ -49,7 +49,10 @@ def main(out_dir, only=None):
         if cell.name != name:
             raise RuntimeError(f"{name} was drawn as {cell.name}")
         write(cell, os.path.join(out_dir, name + ".gds"))
-        print(f"{name}: {cell.dbbox().width():.3f} x {cell.dbbox().height():.3f} um")
+        pitch = cell.dbbox_per_layer(layout.layer(*tech.LAYERS["prBoundary"]))
+        drawn = cell.dbbox()
+        print(f"{name}: pitch {pitch.width():.3f} x {pitch.height():.3f} um, "
+              f"drawn {drawn.width():.3f} x {drawn.height():.3f} um")
 
 
 if __name__ == "__main__" or "out" in globals():

@@ -45,3 +45,5 @@ On a fresh machine:
 | cells/ | schematics, hand-written but for hs_span8x2.spice, which netlist.py writes |
 | benches/ | ngspice decks and their scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
+
+A run of `CI=true bash .ci/run` on a fresh clone, held to two cores with taskset, took 27 s, of which the sign-off run was about 20 s.

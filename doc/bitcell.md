@@ -1,6 +1,7 @@
 # hs_bitcell
 
 The 6T bitcell of hs_sram16x16, drawn under ordinary SG13G2 logic rules: two pull-down NMOS, two access NMOS and two pull-up PMOS (sg13_lv_nmos, sg13_lv_pmos), all placed as the kit's PCells. This note gives the sizing study, the layout of the cell and of the cells that surround it in the array (hs_dummy, hs_strap and hs_span8x2), the ground network of the drawn row, and the first figures from the extracted cell.
+
 ## Sizing study
 
 The sizing was set at schematic level, before layout, by `make study-sizing`, which runs `python3 -m hasp_strap.studies.sizing --out build/study/sizing`. The study writes one ngspice deck per corner and sizing point into a folder of its own under build/study/sizing/, runs ngspice in batch with one thread (four runs at a time), and writes the table doc/studies/bitcell_sizing.csv. Every figure in this section comes from that table, and so from `make study-sizing`. The cell is an isolated schematic cell with ideal supplies and no wiring. The in-array figures that the specification judges come from the benches on the extracted tile. There the real ground network moves these figures, and at the cell beside a strap it costs read stability (Kato et al., "SRAM Cell Stability Under the Influence of Parasitic Resistances and Data Holding Voltage as a Stability Prober", section II-A).
@@ -115,7 +116,7 @@ At schematic level the fault does not break the 100 mV read_snm row. To break it
 
 ## Layout
 
-The cell is 2.67 um wide and 2.77 um tall, 7.40 um2 at pitch (`make`, which prints each cell's size, and tests/test_layout.py, which repeats the sums by hand). It tiles mirrored about both axes. The A half holds the pull-down DA, the access device TA, the pull-up PA, the node Q and the bitline BL on the left, and the B half is its mirror image on the right.
+The cell is 2.67 um wide and 2.77 um tall, 7.40 um2 at pitch (`make`, which prints each cell's pitch and drawn size, and tests/test_layout.py, which repeats the sums from the layout rules). It tiles mirrored about both axes. The A half holds the pull-down DA, the access device TA, the pull-up PA, the node Q and the bitline BL on the left, and the B half is its mirror image on the right.
 
 | Layer | Use in the cell |
 |---|---|
@@ -157,7 +158,7 @@ hs_strap holds no device, and signoff's lvs refuses a schematic without devices.
 
 ### hs_span8x2
 
-The span array is a dummy column, a strap, 8 bit columns, a strap and a dummy column, in two rows mirrored about their shared VDD line: 31.06 x 6.38 um. Its schematic cells/hs_span8x2.spice is typed out by `python3 -m hasp_strap.netlist` from the floorplan in hasp_strap/cells/span.py, and the sign-off run checks that the committed copy equals the one just built ([[rebuilt]]). In `signoff run signoff/sram16x16.toml` it passes drc on every rule, LU.a and LU.b included, and lvs with 120 devices and 24 ports. The middle of the span lies 4 x 2.67 + 0.86 = 11.5 um from the nearest tie, within the 20 um of LU.a and LU.b.
+The span array is a dummy column, a strap, 8 bit columns, a strap and a dummy column, in two rows mirrored about their shared VDD line: 30.14 x 5.54 um at pitch, 31.06 x 6.38 um drawn. Its schematic cells/hs_span8x2.spice is typed out by `python3 -m hasp_strap.netlist` from the floorplan in hasp_strap/cells/span.py, and the sign-off run checks that the committed copy equals the one just built ([[rebuilt]]). In `signoff run signoff/sram16x16.toml` it passes drc on every rule, LU.a and LU.b included, and lvs with 120 devices and 24 ports. The middle of the span lies 4 x 2.67 + 0.86 = 11.5 um from the nearest tie, within the 20 um of LU.a and LU.b.
 
 ## Ground network of the drawn row
 
