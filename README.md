@@ -46,4 +46,4 @@ On a fresh machine:
 | benches/ | ngspice decks and their scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 
-A run of `CI=true bash .ci/run` on a fresh clone, held to two cores with taskset, took 27 s, of which the sign-off run was about 20 s.
+A run of `CI=true bash .ci/run` on a fresh clone, held to two cores with taskset, took 27 s, and the sign-off run alone took 14 s on the same two cores.
