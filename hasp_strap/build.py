@@ -10,9 +10,6 @@ import klayout.db as db  # noqa: E402
 from hasp_strap import tech  # noqa: E402
 from hasp_strap.cells import bitcell, span, strap  # noqa: E402
 
-ACCESS_LENGTH = 0.13
-PULLUP_LENGTH = 0.13
-
 
 def new_layout():
     layout = db.Layout()
@@ -23,12 +20,11 @@ def new_layout():
 
 def library():
     """Each cell as (name, function that draws it into a fresh layout)."""
-    sizes = dict(access_length=ACCESS_LENGTH, pullup_length=PULLUP_LENGTH)
     return [
-        ("hs_bitcell", lambda layout: bitcell.draw(layout, "hs_bitcell", **sizes)[0]),
-        ("hs_dummy", lambda layout: bitcell.draw(layout, "hs_dummy", dummy=True, **sizes)[0]),
-        ("hs_strap", lambda layout: strap.draw(layout, bitcell.geometry(**sizes))),
-        ("hs_span8x2", lambda layout: span.draw(layout, "hs_span8x2", span=8, rows=2, **sizes)),
+        ("hs_bitcell", lambda layout: bitcell.draw(layout, "hs_bitcell")[0]),
+        ("hs_dummy", lambda layout: bitcell.draw(layout, "hs_dummy", dummy=True)[0]),
+        ("hs_strap", lambda layout: strap.draw(layout, bitcell.geometry())),
+        ("hs_span8x2", lambda layout: span.draw(layout, "hs_span8x2", span=8, rows=2)),
     ]
 
 

@@ -23,7 +23,7 @@ def box(layout, cell, name, left, bottom, right, top):
 
 
 def label(layout, cell, metal, text, x, y):
-    """Pin text on the metal's text layer and a pin shape under it."""
+    """Pin text on the metal's text layer; the metal under it is drawn by the caller."""
     cell.shapes(layer(layout, metal + ".text")).insert(db.Text(text, db.Trans(um(x), um(y))))
 
 

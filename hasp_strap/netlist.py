@@ -6,9 +6,8 @@ import os
 from hasp_strap.cells import bitcell, span
 
 
-def span_netlist(name="hs_span8x2", columns=8, rows=2, access_length=0.13, pullup_length=0.13):
-    g = bitcell.geometry(access_length, pullup_length)
-    placed, _ = span.columns(columns, g)
+def span_netlist(name="hs_span8x2", columns=8, rows=2):
+    placed, _ = span.columns(columns, bitcell.geometry())
     lines = [
         f"* {name}: written by python3 -m hasp_strap.netlist from the floorplan in",
         "* hasp_strap/cells/span.py and the cell schematics; do not edit by hand",

@@ -6,10 +6,13 @@ import klayout.db as db
 
 from hasp_strap import devices, tech
 
+# Sizing chosen by the sizing study (doc/bitcell.md)
 PULLDOWN_WIDTH = 0.30
 PULLDOWN_LENGTH = 0.13
 ACCESS_WIDTH = 0.15
+ACCESS_LENGTH = 0.13
 PULLUP_WIDTH = 0.15
+PULLUP_LENGTH = 0.13
 
 # Offsets inside the kit's one-gate nmos and pmos PCells, whose contact heads are 0.3 um square
 HEAD = 0.30
@@ -30,8 +33,8 @@ STRAP_M1_HALF = 0.145           # half height of the Metal1 pad under Via1
 class Geometry:
     """Coordinates of the cell in um; x on the A side, from the cell's left edge."""
 
-    access_length: float = 0.13
-    pullup_length: float = 0.13
+    access_length: float = ACCESS_LENGTH
+    pullup_length: float = PULLUP_LENGTH
 
     @property
     def gate_a(self):
@@ -114,7 +117,7 @@ class Geometry:
         return self.width - right, self.width - left
 
 
-def geometry(access_length=0.13, pullup_length=0.13):
+def geometry(access_length=ACCESS_LENGTH, pullup_length=PULLUP_LENGTH):
     if not 0.13 <= access_length <= 0.26:
         raise ValueError(f"access length {access_length} um is outside 0.13 to 0.26 um")
     if not 0.13 <= pullup_length <= 0.26:
@@ -272,7 +275,8 @@ def substrate_pin(layout, cell, x, y):
         db.Text("VSS", db.Trans(devices.um(x), devices.um(y))))
 
 
-def draw(layout, name="hs_bitcell", access_length=0.13, pullup_length=0.13, dummy=False):
+def draw(layout, name="hs_bitcell", access_length=ACCESS_LENGTH, pullup_length=PULLUP_LENGTH,
+         dummy=False):
     g = geometry(access_length, pullup_length)
     cell = layout.create_cell(name)
     paint = Painter(layout, cell, g)

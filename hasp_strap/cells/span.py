@@ -81,7 +81,8 @@ def label_rows(layout, cell, placed, g, rows):
         devices.label(layout, cell, "Metal3", f"WL{row}", first_bit.x + 0.2, y)
 
 
-def draw(layout, name="hs_span8x2", span=8, rows=2, access_length=0.13, pullup_length=0.13):
+def draw(layout, name="hs_span8x2", span=8, rows=2, access_length=bitcell.ACCESS_LENGTH,
+         pullup_length=bitcell.PULLUP_LENGTH):
     cell = layout.create_cell(name)
     bit, g = bitcell.draw(layout, "hs_bitcell", access_length, pullup_length)
     dummy, _ = bitcell.draw(layout, "hs_dummy", access_length, pullup_length, dummy=True)
