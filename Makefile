@@ -7,7 +7,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-CELLS := hs_bitcell hs_dummy hs_strap hs_span8x2
+CELLS := hs_bitcell hs_dummy hs_strap hs_span8x2 hs_sram16x16
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard hasp_strap/*.py hasp_strap/cells/*.py)
 
@@ -20,9 +20,11 @@ gds: $(GDS)
 $(GDS) &: $(SOURCES)
 	$(KLAYOUT) -zz -rd out=build/gds -r hasp_strap/build.py
 
-netlists: build/netlist/hs_span8x2.spice
+NETLISTS := build/netlist/hs_span8x2.spice build/netlist/hs_sram16x16.spice
 
-build/netlist/hs_span8x2.spice: $(SOURCES)
+netlists: $(NETLISTS)
+
+$(NETLISTS) &: $(SOURCES)
 	$(PYTHON) -m hasp_strap.netlist build/netlist
 
 test: all pytest signoff

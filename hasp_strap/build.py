@@ -7,7 +7,7 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 import klayout.db as db  # noqa: E402
 
-from hasp_strap import tech  # noqa: E402
+from hasp_strap import tech, tile  # noqa: E402
 from hasp_strap.cells import bitcell, span, strap  # noqa: E402
 
 
@@ -25,6 +25,7 @@ def library():
         ("hs_dummy", lambda layout: bitcell.draw(layout, "hs_dummy", dummy=True)[0]),
         ("hs_strap", lambda layout: strap.draw(layout, bitcell.geometry())),
         ("hs_span8x2", lambda layout: span.draw(layout, "hs_span8x2", span=8, rows=2)),
+        ("hs_sram16x16", lambda layout: tile.draw(layout, "hs_sram16x16")),
     ]
 
 

@@ -3,16 +3,21 @@
 import argparse
 import os
 
+from hasp_strap import tile
 from hasp_strap.cells import bitcell, span
+
+
+def header(name, source):
+    return [
+        f"* {name}: written by python3 -m hasp_strap.netlist from the floorplan in",
+        f"* {source} and the cell schematics; do not edit by hand",
+    ]
 
 
 def span_netlist(name="hs_span8x2", columns=8, rows=2):
     placed, _ = span.columns(columns, bitcell.geometry())
-    lines = [
-        f"* {name}: written by python3 -m hasp_strap.netlist from the floorplan in",
-        "* hasp_strap/cells/span.py and the cell schematics; do not edit by hand",
-        f".subckt {name} " + " ".join(span.ports(columns, rows)),
-    ]
+    lines = header(name, "hasp_strap/cells/span.py")
+    lines.append(f".subckt {name} " + " ".join(span.ports(columns, rows)))
     for row in range(rows):
         for position, column in enumerate(placed):
             if column.kind == "bit":
@@ -28,15 +33,45 @@ def span_netlist(name="hs_span8x2", columns=8, rows=2):
     return "\n".join(lines) + "\n"
 
 
+def tile_ports(bits, words):
+    return ([f"WL{w}" for w in range(words)] + [f"BL{b}" for b in range(bits)]
+            + [f"BLB{b}" for b in range(bits)] + ["VDD", "VSS"])
+
+
+def tile_netlist(name="hs_sram16x16", bits=16, words=16, span_columns=8):
+    g = bitcell.geometry()
+    placed_columns, _ = tile.columns(bits, span_columns, g)
+    placed_rows, _ = tile.rows(words, g)
+    lines = header(name, "hasp_strap/tile.py")
+    lines.append(f".subckt {name} " + " ".join(tile_ports(bits, words)))
+    for row in placed_rows:
+        row_name = f"r{row.index}" if row.kind == "bit" else ("bottom", "top")[row.index]
+        for position, column in enumerate(placed_columns):
+            if column.kind == "strap":
+                lines.append(f"Xstrap_{row_name}_p{position} VDD VSS hs_strap")
+            elif column.kind == "dummy":
+                side = ("left", "right")[column.index]
+                lines.append(f"Xdummy_{row_name}_{side} VDD VDD VDD VSS hs_dummy")
+            elif row.kind == "dummy":
+                i = column.index
+                lines.append(f"Xdummy_{row_name}_c{i} BL{i} BLB{i} VDD VSS hs_dummy")
+            else:
+                i = column.index
+                lines.append(f"Xbit_r{row.index}_c{i} BL{i} BLB{i} WL{row.index} VDD VSS hs_bitcell")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", help="folder for the schematics")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
-    path = os.path.join(args.out, "hs_span8x2.spice")
-    with open(path, "w") as handle:
-        handle.write(span_netlist())
-    print(path)
+    for name, text in (("hs_span8x2", span_netlist()), ("hs_sram16x16", tile_netlist())):
+        path = os.path.join(args.out, name + ".spice")
+        with open(path, "w") as handle:
+            handle.write(text)
+        print(path)
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import pathlib
 
 import pytest
 
-from hasp_strap import ground, netlist
+from hasp_strap import ground, netlist, tile
 from hasp_strap.cells import bitcell, span, strap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -52,7 +52,7 @@ def test_span_floorplan_alternates_mirrors():
     kinds = [c.kind for c in placed]
     assert kinds == ["dummy", "strap"] + ["bit"] * 8 + ["strap", "dummy"]
     bits = [c for c in placed if c.kind == "bit"]
-    assert [c.mirrored for c in bits] == [False, True] * 4
+    assert [c.mirrored for c in bits] == [True, False] * 4
     assert total == pytest.approx(10 * 2.67 + 2 * 1.72)
 
 
@@ -76,3 +76,39 @@ def test_ground_command_from_layout(capsys):
 def test_ground_command_refuses_both_sources():
     with pytest.raises(SystemExit):
         ground.main(["--from-layout", "--rk", "17", "--span", "8", "--icell-ua", "53.9"])
+
+
+def test_tile_floorplan_by_hand():
+    g = bitcell.geometry()
+    placed, width = tile.columns(16, 8, g)
+    kinds = [c.kind for c in placed]
+    assert kinds == ["dummy", "strap"] + ["bit"] * 8 + ["strap"] + ["bit"] * 8 + ["strap", "dummy"]
+    # 16 bit columns and 2 dummies of 2.67 um, 3 straps of 1.72 um
+    assert width == pytest.approx(18 * 2.67 + 3 * 1.72)
+    rows, height = tile.rows(16, g)
+    assert [r.kind for r in rows] == ["dummy"] + ["bit"] * 16 + ["dummy"]
+    assert height == pytest.approx(18 * 2.77)
+
+
+def test_tile_cell_beside_each_strap_faces_its_neighbour():
+    # the mirrored bit column has its A-side pull-down on the right
+    placed, _ = tile.columns(16, 8, bitcell.geometry())
+    bits = {c.index: c for c in placed if c.kind == "bit"}
+    assert [bits[i].mirrored for i in (0, 7, 8, 15)] == [True, False, True, False]
+
+
+@pytest.mark.parametrize("bits, span", [(16, 7), (16, 0), (12, 8), (4, 8)])
+def test_tile_spans_that_do_not_fit_fail(bits, span):
+    with pytest.raises(ValueError):
+        tile.columns(bits, span, bitcell.geometry())
+
+
+def test_tile_netlist_counts_and_committed_copy():
+    text = netlist.tile_netlist()
+    lines = text.splitlines()
+    assert sum(line.endswith(" hs_bitcell") for line in lines) == 256
+    # dummy rows of 16 bit and 2 dummy columns, and the dummy columns of the 16 rows
+    assert sum(line.endswith(" hs_dummy") for line in lines) == 2 * 18 + 2 * 16
+    assert sum(line.endswith(" hs_strap") for line in lines) == 3 * 18
+    assert "Xbit_r15_c15 BL15 BLB15 WL15 VDD VSS hs_bitcell" in lines
+    assert (ROOT / "cells" / "hs_sram16x16.spice").read_text() == text
