@@ -11,7 +11,7 @@ CELLS := hs_bitcell hs_dummy hs_strap hs_span8x2 hs_sram16x16
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard hasp_strap/*.py hasp_strap/cells/*.py)
 
-.PHONY: all gds netlists test pytest signoff study-sizing clean
+.PHONY: all gds netlists test pytest signoff study-sizing study-ground study-snm-positions clean
 
 all: gds netlists
 
@@ -37,6 +37,23 @@ signoff: all
 
 study-sizing:
 	$(PYTHON) -m hasp_strap.studies.sizing --out build/study/sizing
+
+EXTRACTED := build/extracted/hs_sram16x16.spice
+JOBS ?= 2
+ROWS ?= 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+STUDY_CORNERS ?= typical,slow,fast
+
+$(EXTRACTED): $(GDS) cells/hs_sram16x16.spice
+	signoff extract signoff/sram16x16.toml hs_sram16x16
+
+study-ground: $(EXTRACTED)
+	$(PYTHON) -m hasp_strap.studies.array rowread --netlist $(EXTRACTED) --out build/study/ground \
+		--table doc/studies/ground_rowread.csv --corners $(STUDY_CORNERS) --jobs $(JOBS)
+
+study-snm-positions: $(EXTRACTED)
+	$(PYTHON) -m hasp_strap.studies.array snm --columns all --rows $(ROWS) --netlist $(EXTRACTED) \
+		--out build/study/snm --table doc/studies/snm_positions.csv --corners $(STUDY_CORNERS) \
+		--jobs $(JOBS)
 
 clean:
 	rm -rf build

@@ -1,0 +1,166 @@
+"""Full-row read decks on the extracted hs_sram16x16, and the ngspice runs behind the row benches.
+
+A bench command runs under signoff, which sets SIGNOFF_HEADER (models, corner, temperature and
+.param vdd) and SIGNOFF_NETLIST (the extracted tile). Outside signoff, `--corner` writes the same
+header from the kit's corner libraries and `--netlist` names the extracted tile."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+from hasp_strap import netlist, tile
+from hasp_strap.cells import bitcell
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "sram16x16.limits.toml"
+MODELS = "libs.tech/ngspice/models"
+TOP = "hs_sram16x16"
+BITS, WORDS, SPAN = 16, 16, 8
+
+# Stored value of Q in every cell of the read row; Kato's "Low" data has Q low
+PATTERNS = {"low": 0, "high": 1}
+
+
+class BenchError(RuntimeError):
+    """A deck could not be written or run, or its output could not be read."""
+
+
+def kit_root():
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+    if not root.is_dir():
+        raise BenchError(f"no ihp-sg13g2 kit under {root.parent}")
+    return root
+
+
+def corner_header(name, limits=LIMITS):
+    """The .lib, .temp and .param lines of a corner of the specification."""
+    with open(limits, "rb") as handle:
+        corners = tomllib.load(handle).get("corner", [])
+    chosen = [c for c in corners if name in (c["name"], c["process"])]
+    if len(chosen) != 1:
+        raise BenchError(f"{limits} has no single corner named {name}")
+    corner = chosen[0]
+    models = kit_root() / MODELS
+    return "\n".join([
+        f"* {corner['name']}",
+        f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]) + "\n"
+
+
+def add_arguments(parser):
+    parser.add_argument("--corner", help="corner of the specification, outside signoff")
+    parser.add_argument("--netlist", help="extracted tile, outside signoff")
+    parser.add_argument("--out", help="run folder, outside signoff")
+    parser.add_argument("--row", type=int, default=0, help="word line of the read row")
+
+
+def environment(args):
+    """Header, netlist and run folder, from signoff or from the command line."""
+    if os.environ.get("SIGNOFF_NETLIST"):
+        for name in ("SIGNOFF_HEADER", "SIGNOFF_DIR"):
+            if not os.environ.get(name):
+                raise BenchError(f"{name} is not set")
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        cells = Path(os.environ["SIGNOFF_NETLIST"])
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        if not (args.corner and args.netlist and args.out):
+            raise BenchError("outside signoff give --corner, --netlist and --out")
+        folder = Path(args.out).resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(corner_header(args.corner))
+        cells = Path(args.netlist).resolve()
+    for path in (header, cells):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    if not 0 <= args.row < WORDS:
+        raise BenchError(f"row {args.row} is outside 0 to {WORDS - 1}")
+    return header, cells, folder
+
+
+def strap_side_columns(bits=BITS, span=SPAN):
+    """Bit columns with a strap column beside them."""
+    placed, _ = tile.columns(bits, span, bitcell.geometry())
+    sides = set()
+    for left, right in zip(placed, placed[1:]):
+        if left.kind == "bit" and right.kind == "strap":
+            sides.add(left.index)
+        if left.kind == "strap" and right.kind == "bit":
+            sides.add(right.index)
+    return sorted(sides)
+
+
+def cell_node(row, column, side):
+    return f"xdut.xbit_r{row}_c{column}_{side}"
+
+
+def array_lines(header, cells, row, pattern):
+    """The tile with the word line of one row high, every bitline at VDD and the data set."""
+    if pattern not in PATTERNS:
+        raise BenchError(f"unknown data pattern {pattern}")
+    lines = [f".include {header}", f".include {cells}", "VDD vdd 0 {vdd}", "VSS vss 0 0"]
+    for word in range(WORDS):
+        level = "{vdd}" if word == row else "0"
+        lines.append(f"VWL{word} wl{word} 0 {level}")
+    for bit in range(BITS):
+        lines.append(f"VBL{bit} bl{bit} 0 {{vdd}}")
+        lines.append(f"VBLB{bit} blb{bit} 0 {{vdd}}")
+    ports = [port.lower() for port in netlist.tile_ports(BITS, WORDS)]
+    lines.append("Xdut " + " ".join(ports) + f" {TOP}")
+
+    # whole array holds the pattern
+    q, qb = ("{vdd}", "0") if PATTERNS[pattern] else ("0", "{vdd}")
+    lines.append(".nodeset")
+    for word in range(WORDS):
+        for bit in range(BITS):
+            lines.append(f"+ v({cell_node(word, bit, 'q')})={q} v({cell_node(word, bit, 'qb')})={qb}")
+    return lines
+
+
+def run(deck_text, folder, name):
+    """Run one deck in batch with one thread and return its standard output."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(kit_root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                            capture_output=True, text=True)
+    (folder / f"{name}.out").write_text(result.stdout + result.stderr)
+    failures = [line for line in (result.stdout + result.stderr).splitlines()
+                if re.search(r"\berror\b|singular|timestep too small|no convergence", line, re.I)]
+    if result.returncode != 0 or failures:
+        raise BenchError(f"ngspice failed on {deck}: " + "; ".join(failures[:3]))
+    return result.stdout
+
+
+def printed(text, names):
+    """Values of ngspice `print` lines NAME = VALUE, for each of names."""
+    values = {}
+    for line in text.splitlines():
+        match = re.fullmatch(r"\s*([\w.()\[\]]+)\s*=\s*(\S+)\s*", line)
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise BenchError(f"unreadable value in {line!r}") from None
+    missing = [name for name in names if name.lower() not in values]
+    if missing:
+        raise BenchError(f"ngspice printed no value for {', '.join(missing[:4])}")
+    return {name: values[name.lower()] for name in names}
+
+
+def parser(description):
+    result = argparse.ArgumentParser(description=description)
+    add_arguments(result)
+    return result
