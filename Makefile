@@ -11,7 +11,7 @@ CELLS := hs_bitcell hs_dummy hs_strap hs_span8x2 hs_sram16x16
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard hasp_strap/*.py hasp_strap/cells/*.py)
 
-.PHONY: all gds netlists test pytest signoff study-sizing study-ground study-snm-positions clean
+.PHONY: all gds netlists test pytest signoff study-sizing study-ground study-snm-positions study-runtime study-pulldown-width clean
 
 all: gds netlists
 
@@ -54,6 +54,15 @@ study-snm-positions: $(EXTRACTED)
 	$(PYTHON) -m hasp_strap.studies.array snm --columns all --rows $(ROWS) --netlist $(EXTRACTED) \
 		--out build/study/snm --table doc/studies/snm_positions.csv --corners $(STUDY_CORNERS) \
 		--jobs $(JOBS)
+
+study-runtime: $(EXTRACTED)
+	$(PYTHON) -m hasp_strap.studies.runtime --netlist $(EXTRACTED) --out build/study/runtime \
+		--table doc/studies/runtime.csv --jobs $(JOBS)
+
+study-pulldown-width:
+	mkdir -p build/study/pulldown_width
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit benches/pulldown_width.sp build/study/pulldown_width/
+	cd build/study/pulldown_width && PDK=ihp-sg13g2 ngspice -b pulldown_width.sp | grep -E '^(wide|narrow|ratio)'
 
 clean:
 	rm -rf build

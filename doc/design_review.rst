@@ -99,8 +99,9 @@ means that a later part of the project builds the covering test, and names it.
        LU.b included, while the lone hs_bitcell and hs_dummy keep LU.a and
        LU.b as pending rows starting 'tool:'. hs_strap ties the NWell with
        an N+ tie of its own rather than the kit's ntap1, whose nBuLay makes
-       Magic extract the neighbouring pull-up sources as pnpMPA. Not built yet:
-       drc of hs_replica, the periphery and the tile, and the latch-up
+       Magic extract the neighbouring pull-up sources as pnpMPA. The array
+       hs_sram16x16 passes drc on every rule, LU.a and LU.b included. Not
+       built yet: drc of hs_replica and the periphery, and the latch-up
        check with its planted cases (an NMOS 21 um from a ptap and a PMOS
        21 um from an ntap must fail, the same at 19 um must pass).
    * - R7
@@ -114,9 +115,15 @@ means that a later part of the project builds the covering test, and names it.
        curves from one run with steps refined near each lobe, hold
        bisection from a bracket, and KLU tried. Full sweeps are make
        targets.
-     - Not built yet: timing of the first extracted tile (one DC sweep, one
-       read cycle) and the minutes of every signoff group recorded on a
-       2-core run.
+     - Built: ``make study-runtime`` times one DC sweep and one 2 ns read
+       transient on the extracted array with KLU and with the sparse
+       solver, and doc/ground.md records those times and the minutes of
+       every signoff group of a 2-core CI run. The snm bench in CI runs
+       the strap-side and mid-span cells of row 0 with both patterns, both
+       curves of all cells in one run, with KLU. It sweeps in 20 mV steps
+       and does not refine near the lobes, because 20 mV steps cost under
+       0.5 mV of SNM on the lone cell. ``make study-snm-positions`` sweeps
+       every position. Not built yet: hold bisection and Monte Carlo.
    * - R8
      - With the pull-down shrunk to the access width (0.15/0.13 both), a
        lone schematic cell still has about 211 mV of read SNM at the
@@ -128,9 +135,11 @@ means that a later part of the project builds the covering test, and names it.
        the figure it reached.
      - Built: the bitcell sizing study gives the schematic
        read SNM with the pull-down at access width (figure in
-       doc/bitcell.md, made by ``make study-sizing``). Not built yet: the
-       [[fault]] entry pulldown_to_access_width, run at three corners with
-       its figure recorded.
+       doc/bitcell.md, made by ``make study-sizing``). The [[fault]] entry
+       pulldown_to_access_width runs at three corners in ``signoff run``.
+       The faulted array keeps 197.7 mV at the slow corner, so the fault
+       survives and stays on the pending list with its figures
+       (doc/ground.md).
 
 .. list-table:: Cases from the second review
    :header-rows: 1

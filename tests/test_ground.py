@@ -1,5 +1,6 @@
 """Unit tests of the ground hand model (Kato et al., section II-A)."""
 
+import csv
 import subprocess
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from hasp_strap import ground
+from hasp_strap.cells import bitcell
 
 REPO = Path(__file__).resolve().parents[1]
 
@@ -120,3 +122,23 @@ def test_cli_bad_input_fails(args):
                          capture_output=True, text=True, cwd=REPO)
     assert run.returncode != 0
     assert "r_eff_ohm" not in run.stdout
+
+
+def study_figures(path):
+    figures = {}
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    for row in csv.DictReader(lines):
+        figures[(row["corner"], int(row["row"]), row["figure"])] = float(row["value"])
+    return figures
+
+
+def test_hand_model_against_extracted_row():
+    # make study-ground: row 0 of the extracted tile, All-Low and All-High data
+    figures = study_figures(REPO / "doc" / "studies" / "ground_rowread.csv")
+    r_k, r_g = ground.layout_resistances(bitcell.geometry())
+    r_eff = ground.effective_resistance(r_k, r_g, 8)
+    i_cell = figures[("typical", 0, "i_cell_ua")] * 1e-6
+    v_edge_mv = ground.edge_voltage(i_cell, r_eff) * 1e3
+    assert v_edge_mv == pytest.approx(figures[("typical", 0, "edge_imbalance_mv")], rel=0.2)
+    assert v_edge_mv != pytest.approx(figures[("typical", 0, "edge_imbalance_high_mv")], rel=0.2)

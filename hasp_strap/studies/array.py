@@ -22,9 +22,12 @@ def run_bench(bench, corner, row, netlist, out, extra):
     figures = []
     for line in result.stdout.splitlines():
         name, separator, value = line.partition(" = ")
-        if not separator:
-            raise RuntimeError(f"{bench} at {corner}, row {row}: unreadable line {line!r}")
-        figures.append((corner, row, name, float(value)))
+        try:
+            if not separator:
+                raise ValueError
+            figures.append((corner, row, name, float(value)))
+        except ValueError:
+            raise RuntimeError(f"{bench} at {corner}, row {row}: unreadable line {line!r}") from None
     if not figures:
         raise RuntimeError(f"{bench} at {corner}, row {row} printed no figure")
     return figures

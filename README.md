@@ -2,7 +2,7 @@
 
 hasp-strap draws SG13G2 1.2 V memory cells with klayout.db and tiles them into hs_sram16x16, a 16 x 16 bit SRAM with ground straps, replica-bitline self-timing and a 3-bit sense-enable trim. The cells of a row share ground through the knee contact of each pull-down and the Metal1 ground line, so the cell beside a ground strap sees a knee imbalance V_edge = I_cell (2 R_k + N/2 R_g) that an isolated bitcell never shows. Every stability figure is therefore taken on extracted layout with the real ground network.
 
-The library now holds the central cells of the array.
+The library holds the central cells and the strapped array. The periphery is not drawn yet.
 
 | Cell | Content |
 |---|---|
@@ -10,8 +10,17 @@ The library now holds the central cells of the array.
 | hs_dummy | the bitcell with its word line at VSS, Q at VSS and QB at VDD |
 | hs_strap | ground-strap column: Metal1 ground and VDD lines through Via1 to Metal2 straps, a ptap1 and an N+ well tie |
 | hs_span8x2 | one strap span of 8 bit columns between two straps, with a dummy column outside each, in two mirrored rows |
+| hs_sram16x16 | 16 x 16 bits, a strap every 8 columns, a dummy ring and a Metal4 power grid; the periphery comes later under this name |
 
-The bench cellsnm runs the read and hold butterflies on the extracted lone bitcell at every corner of the specification. doc/bitcell.md gives the sizing study, the layout, the ground network of the drawn row and the extracted figures, and doc/design_review.rst the review findings and what covers each.
+Signoff runs three benches of ours at every corner of the specification.
+
+| Bench | What it measures |
+|---|---|
+| cellsnm | read and hold butterflies of the extracted lone bitcell |
+| rowread | knee voltages of every cell of row 0 in a full-row read of the extracted array, and the worst knee imbalance beside a strap |
+| snm | read SNM of the strap-side and mid-span cells of row 0 in a full-row read of the extracted array, All-Low and All-High data |
+
+doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the fault pulldown_to_access_width and the run times. doc/design_review.rst keeps the review findings and what covers each.
 
 ## Set-up
 
@@ -29,6 +38,10 @@ On a fresh machine:
 | Target | What it does |
 |---|---|
 | `make study-sizing` | the bitcell sizing study at schematic level, writing doc/studies/bitcell_sizing.csv |
+| `make study-ground` | rowread on the extracted array at three corners, writing doc/studies/ground_rowread.csv |
+| `make study-snm-positions` | snm at every cell of the rows in ROWS (default all) at three corners, JOBS runs at once, writing doc/studies/snm_positions.csv |
+| `make study-runtime` | one DC sweep and one read transient on the extracted array with KLU and with the sparse solver, writing doc/studies/runtime.csv |
+| `make study-pulldown-width` | drain current of the kit's NMOS at 0.30 and 0.15 um width |
 | `make clean` | removes build/ |
 
 ## Layout
@@ -41,8 +54,11 @@ On a fresh machine:
 | hasp_strap/build.py | writes build/gds/CELL.gds, run under `klayout -zz -r` |
 | hasp_strap/netlist.py | types out the array schematics |
 | hasp_strap/ground.py | the R_eff and V_edge hand model |
-| hasp_strap/analysis/ | butterfly (static noise margin) |
-| cells/ | schematics, hand-written but for hs_span8x2.spice, which netlist.py writes |
+| hasp_strap/tile.py | the floorplan and drawing of hs_sram16x16 |
+| hasp_strap/rowdeck.py | the full-row read decks behind rowread and snm |
+| hasp_strap/analysis/ | butterfly (static noise margin) and knees (knee nodes by connectivity) |
+| hasp_strap/studies/ | drivers of the make study targets |
+| cells/ | schematics, hand-written but for hs_span8x2.spice and hs_sram16x16.spice, which netlist.py writes |
 | benches/ | ngspice decks and their scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 

@@ -112,7 +112,7 @@ The figure that predicts the fault is read_snm_mv of the point pd_at_access_widt
 - At tt / ss / ff it gives 211.0 / 199.6 / 209.3 mV, only 7 to 33 mV below the chosen cell, because the kit's narrow devices carry more current per width.
 - Its lowest figure at a process corner is 178.2 mV, at fs.
 
-At schematic level the fault does not break the 100 mV read_snm row. To break it, the array would have to take about 100 mV from the cell, far more than the 20 mV edge_imbalance row allows the ground network to cost. The fault is expected to survive and to stay on the pending list with the figure that its run reaches, once the snm bench on the tile exists.
+At schematic level the fault does not break the 100 mV read_snm row. To break it, the array would have to take about 100 mV from the cell, far more than the 20 mV edge_imbalance row allows the ground network to cost. On the extracted array the faulted cells keep 197.7 mV at the slow corner (doc/ground.md), so the fault survives and stays on the pending list with that figure.
 
 ## Layout
 
@@ -158,7 +158,7 @@ hs_strap holds no device, and signoff's lvs refuses a schematic without devices.
 
 ### hs_span8x2
 
-The span array is a dummy column, a strap, 8 bit columns, a strap and a dummy column, in two rows mirrored about their shared VDD line: 30.14 x 5.54 um at pitch, 31.06 x 6.38 um drawn. Its schematic cells/hs_span8x2.spice is typed out by `python3 -m hasp_strap.netlist` from the floorplan in hasp_strap/cells/span.py, and the sign-off run checks that the committed copy equals the one just built ([[rebuilt]]). In `signoff run signoff/sram16x16.toml` it passes drc on every rule, LU.a and LU.b included, and lvs with 120 devices and 24 ports. The middle of the span lies 4 x 2.67 + 0.86 = 11.5 um from the nearest tie, within the 20 um of LU.a and LU.b.
+The span array is a dummy column, a strap, 8 bit columns, a strap and a dummy column, in two rows mirrored about their shared VDD line: 30.14 x 5.54 um at pitch, 31.06 x 6.38 um drawn. Its columns are placed by the tiler of hs_sram16x16 (hasp_strap/tile.py), so bit column 0 is mirrored as in the array (doc/ground.md). Its schematic cells/hs_span8x2.spice is typed out by `python3 -m hasp_strap.netlist` from the floorplan in hasp_strap/cells/span.py, and the sign-off run checks that the committed copy equals the one just built ([[rebuilt]]). In `signoff run signoff/sram16x16.toml` it passes drc on every rule, LU.a and LU.b included, and lvs with 120 devices and 24 ports. The middle of the span lies 4 x 2.67 + 0.86 = 11.5 um from the nearest tie, within the 20 um of LU.a and LU.b.
 
 ## Ground network of the drawn row
 
@@ -171,7 +171,7 @@ The hand model in hasp_strap/ground.py counts the row from the layout (`python3 
 | R_eff | 38.8 ohm | 2 R_k + N/2 R_g with N = 8 |
 | V_edge | 2.09 mV | R_eff times the read current of 53.9 uA at the typical corner from the sizing study |
 
-The contact dominates R_k, and R_eff is 18 times smaller than in the 0.8 um array of Kato et al. (702 ohm, Table I), because the salicided Activ and the Metal1 ground line leave only the contact. Magic's extraction leaves out the silicided Activ resistance, so the hand model does too. The in-array figure, edge_imbalance on the extracted tile, is not built yet.
+The contact dominates R_k, and R_eff is 18 times smaller than in the 0.8 um array of Kato et al. (702 ohm, Table I), because the salicided Activ and the Metal1 ground line leave only the contact. Magic's extraction leaves out the silicided Activ resistance, so the hand model does too. On the extracted tile the rowread bench measures 2.11 mV at the typical corner, 2% above this figure, and doc/ground.md sets the two side by side.
 
 ## Extracted cell
 
@@ -183,4 +183,4 @@ The bench cellsnm (benches/cellsnm.sp with benches/cellsnm.py) runs the read and
 | slow | 206.7 mV | 442.0 mV | 206.9 mV |
 | fast | 241.8 mV | 515.0 mV | 242.5 mV |
 
-The extracted cell agrees with the schematic within 0.3%, well inside the 20% that the two may differ. The lone cell carries only 2.9 fF of wiring (hs_bitcell.wiring_fF), and its read current does not flow through a shared ground line, so the isolated butterfly cannot show what the array costs. That is the work of the in-array benches on the tile.
+The extracted cell agrees with the schematic within 0.3%, well inside the 20% that the two may differ. The lone cell carries only 2.9 fF of wiring (hs_bitcell.wiring_fF), and its read current does not flow through a shared ground line, so the isolated butterfly cannot show what the array costs. doc/ground.md gives the in-array figures.

@@ -1,0 +1,111 @@
+# The strapped array and its ground network
+
+hs_sram16x16 is, for now, the bit array alone: 16 rows of 16 hs_bitcell, a ground strap every 8 bit columns and a ring of hs_dummy. The periphery comes later under the same name. This document describes the array, the two benches that measure it after extraction, and what they found about the ground network and the read SNM.
+
+## The array
+
+hasp_strap/tile.py places the cells. From left to right the columns are a dummy column, a strap, bit columns 0 to 7, a strap, bit columns 8 to 15, a strap and a dummy column. From bottom to top the rows are a dummy row, word lines 0 to 15 and a dummy row. Rows alternate in mirror, so two rows share each Metal1 ground line and each VDD line. The array is 53.22 x 49.86 um at pitch (16 x 2.67 + 3 x 1.72 + 2 x 2.67 wide, 18 x 2.77 tall), and signoff measures a bounding box of 2744.9 um2.
+
+| Pin | Layer | Where |
+|---|---|---|
+| WL0 to WL15 | Metal3 | left edge, one word line a row, run across the straps |
+| BL0 to BL15, BLB0 to BLB15 | Metal2 | bottom edge of each bit column |
+| VSS | Metal4 | bar along the bottom edge |
+| VDD | Metal4 | bar along the top edge |
+
+The power grid is two Metal4 combs. A VSS line runs up from the bottom bar over the Metal2 VSS strap of each strap column, and a VDD line runs down from the top bar over each VDD strap. At every VDD line of the array, a Metal3 bar 2.3 um tall joins each Metal2 strap to its Metal4 line through four Via2 and four Via3. The bars sit where no word line runs. The dummy columns hold their bitlines at VDD through Via1 to the nearest VDD line, and the dummy cells keep their word lines at VSS, so nothing in the ring ever switches.
+
+`make` writes build/gds/hs_sram16x16.gds and build/netlist/hs_sram16x16.spice. The schematic is typed out by hasp_strap/netlist.py from the same floorplan, and the committed copy cells/hs_sram16x16.spice says that it is generated. In `signoff run signoff/sram16x16.toml` the array passes drc on every rule, LU.a and LU.b included, and lvs with 1944 devices and 50 ports. The extraction with wire resistance holds 8775 resistors and 22712 capacitors.
+
+### Mirroring and the data patterns
+
+Each bitcell has a pull-down source, its knee, on each side edge, and a mirrored neighbour shares that contact. Under All-Low data (Q low in every cell of the row), the A pull-down of each cell conducts the read current, so the knees alternate between two cells' current and none. The tiler mirrors bit column 0 of each span, which puts the conducting A knee of the strap-side cell on its inner edge, shared with its neighbour, and the idle B knee on the strap side. The cell beside the strap then sees the largest knee difference, the edge case of Kato et al., "SRAM Cell Stability Under the Influence of Parasitic Resistances and Data Holding Voltage as a Stability Prober", section II-A. With the other mirror phase, All-High data would give this case instead, so the two patterns together cover both phases.
+
+Under All-High data (Q high) the B pull-downs conduct. The strap-side knee then carries one cell's current on its own, and the inner knee carries none (section II-B).
+
+## The rowread bench
+
+benches/rowread.py reads one row at DC. The word line of the row is at VDD, every other word line at VSS, every bitline is held at VDD by a source, and `.nodeset` gives every cell of the array the pattern. The bench finds the two knees of each cell of the row in the extracted netlist by connectivity (hasp_strap/analysis/knees.py): the knee is the source of the NMOS whose drain is Q and whose gate is QB, and of its mirror. It checks that neighbours share knees in the mirror phase of the tile, runs an operating point with KLU for each pattern, and prints:
+
+| Figure | Meaning |
+|---|---|
+| knee_a_cN_mv, knee_b_cN_mv | knee voltages of bit column N to the VSS pin, All-Low data |
+| edge_imbalance_mv | the largest difference between the two knees of a cell beside a strap (columns 0, 7, 8 and 15) |
+| mid_imbalance_mv | the same over the cells that are not beside a strap |
+| i_cell_ua | mean read current of the row, from the bitline sources |
+
+The same names with _high carry the All-High figures. Signoff runs the bench at every corner and judges edge_imbalance_mv. `make study-ground` runs it outside signoff at the three corners and writes doc/studies/ground_rowread.csv, the source of the figures below.
+
+### Results
+
+Row 0, extracted with wire resistance (`make study-ground`):
+
+| Corner | edge_imbalance | mid_imbalance | i_cell | All-High edge | All-High mid |
+|---|---|---|---|---|---|
+| typical | 2.11 mV | 2.01 mV | 53.2 uA | 0.83 mV | 2.06 mV |
+| slow | 1.11 mV | 1.06 mV | 28.0 uA | 0.44 mV | 1.08 mV |
+| fast | 3.51 mV | 3.34 mV | 88.7 uA | 1.39 mV | 3.43 mV |
+
+The worst figure, 3.51 mV at the fast corner, uses less than a fifth of the 20 mV that the specification allows. The imbalance scales with the read current, so the fast corner is the worst one.
+
+Even the idle knees sit 2.4 to 2.9 mV above the VSS pin at the typical corner. That common rise is the drop of the row's 0.85 mA from the ground line through each strap's Via1, the Metal2 strap, the Via2 and Via3 stack and the Metal4 comb down to the bar. It is 2.4 mV at the two outer straps, which take half a span each, and 2.7 mV at the middle one, which takes two halves. It moves both knees of a cell together, so it does not enter the imbalance, and the hand model, which counts from the strap, leaves it out.
+
+## Hand model against the extracted row
+
+hasp_strap/ground.py counts R_k and R_g from the drawn cell (doc/bitcell.md, Ground network of the drawn row): R_k = 17.57 ohm and R_g = 0.918 ohm, so R_eff = 2 R_k + 4 R_g = 38.8 ohm at a span of 8. With I_cell = 53.22 uA from rowread at the typical corner, V_edge = 2.07 mV. The extracted row gives 2.11 mV, 2% more, which tests/test_ground.py checks to within 20% against the committed table.
+
+The model also gives every position of a span. Under All-Low data the conducting knees of the left half span (columns 0 to 3) each carry 2 I, and all of that current runs to the left strap along the ground line. The difference between a cell's two knees is 2 I R_k plus the ground-line drop between them, which is the current still flowing through that stretch of line times R_g:
+
+| Column | Hand model | Hand value | Extracted, typical |
+|---|---|---|---|
+| 0 (beside the strap) | 2 I R_k + 4 I R_g | 2.07 mV | 2.10 mV |
+| 1 | 2 I R_k - 2 I R_g | 1.77 mV | 1.74 mV |
+| 2 | 2 I R_k + 2 I R_g | 1.97 mV | 2.00 mV |
+| 3 (mid-span) | 2 I R_k | 1.87 mV | 1.84 mV |
+
+The knee contact gives 90% of the imbalance and the ground line the rest, so in this process the cell beside the strap is only 0.2 mV worse than the middle of the span. R_eff is 18 times smaller than in the 0.8 um array of Kato et al. (702 ohm, Table I), because the salicide and the Metal1 line leave little but the contact.
+
+Under All-High data the strap-side cell's own knee carries I, and the line between its knees carries 3 I toward the strap, so its imbalance is I R_k - 3 I R_g = 0.79 mV. The extracted row gives 0.76 mV at column 0 and 0.83 mV at column 8, the worst of the strap-side cells.
+
+Magic's extraction leaves out the resistance of the silicided Activ, and so does the hand model. Both therefore miss the same few tenths of an ohm of source head, and their agreement does not tell us how large that is.
+
+## Read SNM in the array
+
+benches/snm.py measures the read butterfly of chosen cells of one row during a full-row read, with the same sources and pattern as rowread. Each cell under test gets a source on Q and one on QB, each behind a resistor that the control script switches between 1 ohm (forced) and 1 Tohm (released). One DC sweep forces Q from 0 to VDD in 20 mV steps and reads QB, a second forces QB and reads Q, and hasp_strap/analysis/butterfly.py takes the smaller lobe. The bench checks that each forced node follows its source within 2 mV. All cells of the row share one run, and the extracted netlist stays as extracted.
+
+In signoff the bench runs the short form: the strap-side cell (column 0) and the mid-span cell (column 3) of row 0, with All-Low and All-High data. It prints read_snm_r0_cN_PATTERN_mv for each case and read_snm_mv, the least.
+
+| Corner | c0 All-Low | c3 All-Low | c0 All-High | c3 All-High | Lone extracted cell |
+|---|---|---|---|---|---|
+| typical | 226.70 mV | 226.84 mV | 227.27 mV | 226.77 mV | 227.8 mV |
+| slow | 206.20 mV | 206.27 mV | 206.49 mV | 206.24 mV | 206.7 mV |
+| fast | 239.98 mV | 240.23 mV | 240.95 mV | 240.12 mV | 241.8 mV |
+
+The array figures come from `signoff run signoff/sram16x16.toml` (build/signoff/sram16x16/spec/snm), and the lone cell's from the cellsnm bench of the same run. The worst cell keeps 206.2 mV, twice the 100 mV limit. The array costs 0.5 to 1.8 mV against the lone cell. About 0.5 mV of that is the coarser step, because the lone cell is swept in 1 mV steps and a lone schematic cell loses 0.5 mV between 1 mV and 20 mV steps. The rest is the ground network, of the size of the knee figures above.
+
+### Every position of a row
+
+`make study-snm-positions` runs the bench on every cell of the rows in ROWS (default all 16) at the three corners, and writes doc/studies/snm_positions.csv. A row of 16 cells with both patterns takes about 30 minutes on one core, so all 16 rows at three corners would take about 24 core-hours. We ran rows 0 and 8 (`make study-snm-positions ROWS=0,8 JOBS=6`):
+
+POSITIONS
+
+## The fault pulldown_to_access_width
+
+tests/faults/pulldown_to_access_width.patch is a deliberate test bug. It shrinks the pull-down transistors of hs_bitcell from 0.30/0.13 um to the access width, 0.15/0.13 um, in the layout and in the schematics of hs_bitcell and hs_dummy. Its [[fault]] entry rebuilds with `make all`, and signoff runs drc, lvs and pex on the faulted cells and then the read_snm row, which must fail.
+
+It does not fail. The faulted array keeps 210.2 / 197.7 / 207.6 mV at typical / slow / fast (build/signoff/sram16x16/faults/pulldown_to_access_width), against 226.7 / 206.2 / 240.0 mV for the drawn cell. The kit's narrow NMOS carries more current per um of width than the wide one, so halving the width takes much less than half of the pull-down's strength. `make study-pulldown-width` runs benches/pulldown_width.sp at the typical corner with the gate at 1.2 V:
+
+| Drain | 0.30/0.13 um | 0.15/0.13 um | Ratio |
+|---|---|---|---|
+| 1.2 V (saturation) | 117.1 uA | 82.3 uA | 1.42 |
+| 0.1 V (linear, as a pull-down holding the low node in a read) | 36.7 uA | 30.1 uA | 1.22 |
+
+In a read the pull-down holding the low node works in its linear region, where the faulted pull-down keeps 82% of the drawn one's current. The fault therefore moves the low node much less than halving the width suggests. The sizing study found the same at schematic level (doc/bitcell.md). To break the 100 mV limit the cell would have to lose another 100 mV, which no ground network allowed by the 20 mV edge_imbalance limit can take. The cell is not weakened to catch the fault, so the row sram16x16:faults:pulldown_to_access_width stays on the pending list with these figures.
+
+## Run times
+
+R7 of the design review asked for the extracted tile to be timed before the short forms were set. `make study-runtime` times one DC sweep and one read transient on the extracted tile at the typical corner, each with `option klu` and with `option sparse`, one thread each (doc/studies/runtime.csv):
+
+RUNTIME
+
+SIGNOFF_MINUTES
