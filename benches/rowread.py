@@ -13,8 +13,11 @@ from hasp_strap.analysis import knees  # noqa: E402
 def deck(header, cells, row, pattern, cell_knees):
     lines = [f"* rowread: row {row}, All-{pattern.capitalize()} data"]
     lines += rowdeck.array_lines(header, cells, row, pattern)
-    lines += [".control", "set num_threads=1", "option klu", "op"]
+    lines += [".control", "set num_threads=1", "option klu", "op", "let supply = v(vdd)", "print supply"]
     for column, (knee_a, knee_b) in cell_knees.items():
+        lines.append(f"let q_c{column} = v({rowdeck.cell_node(row, column, 'q')})")
+        lines.append(f"let qb_c{column} = v({rowdeck.cell_node(row, column, 'qb')})")
+        lines += [f"print q_c{column}", f"print qb_c{column}"]
         lines.append(f"let knee_a_c{column} = v(xdut.{knee_a})")
         lines.append(f"let knee_b_c{column} = v(xdut.{knee_b})")
         lines.append(f"let i_bl_c{column} = -i(vbl{column})")
@@ -27,8 +30,11 @@ def deck(header, cells, row, pattern, cell_knees):
 
 def read_row(header, cells, folder, row, pattern, cell_knees):
     text = rowdeck.run(deck(header, cells, row, pattern, cell_knees), folder, f"rowread_{pattern}")
-    names = [f"{name}_c{c}" for c in cell_knees for name in ("knee_a", "knee_b", "i_bl", "i_blb")]
-    return rowdeck.printed(text, names)
+    names = [f"{name}_c{c}" for c in cell_knees
+             for name in ("knee_a", "knee_b", "i_bl", "i_blb", "q", "qb")]
+    values = rowdeck.printed(text, names + ["supply"])
+    rowdeck.check_pattern(values, pattern, cell_knees)
+    return values
 
 
 def figures(values, pattern, columns, edges):

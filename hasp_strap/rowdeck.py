@@ -126,6 +126,22 @@ def array_lines(header, cells, row, pattern):
     return lines
 
 
+def check_pattern(values, pattern, columns):
+    """Every cell of the read row must still hold the pattern at the operating point.
+
+    values holds supply and q_cN, qb_cN of each column, in volt."""
+    supply = values["supply"]
+    low_q = PATTERNS[pattern] == 0
+    wrong = []
+    for column in columns:
+        q, qb = values[f"q_c{column}"], values[f"qb_c{column}"]
+        holds = q < supply / 2 < qb if low_q else qb < supply / 2 < q
+        if not holds:
+            wrong.append(f"column {column} (Q {q:.3f} V, QB {qb:.3f} V)")
+    if wrong:
+        raise BenchError(f"cells lost the All-{pattern.capitalize()} data: " + ", ".join(wrong))
+
+
 def run(deck_text, folder, name):
     """Run one deck in batch with one thread and return its standard output."""
     folder = Path(folder)

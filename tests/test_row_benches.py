@@ -205,3 +205,27 @@ def test_a_monostable_cell_fails(tmp_path):
     write_forced(tmp_path / "c0_force_qb.dat", sweep, sweep, 1.2 - sweep)
     with pytest.raises(rowdeck.BenchError):
         snm.cell_snm(tmp_path, 0)
+
+
+def held(pattern, q, qb):
+    values = {"supply": 1.2}
+    for column in range(4):
+        values[f"q_c{column}"], values[f"qb_c{column}"] = (0.05, 1.2) if pattern == "low" else (1.2, 0.05)
+    values["q_c2"], values["qb_c2"] = q, qb
+    return values
+
+
+@pytest.mark.parametrize("pattern, q, qb, ok", [
+    ("low", 0.59, 0.61, True),
+    ("low", 0.61, 0.59, False),
+    ("low", 0.1, 0.5, False),
+    ("high", 0.61, 0.59, True),
+    ("high", 0.05, 1.2, False),
+])
+def test_rowread_checks_that_the_row_holds_its_data(pattern, q, qb, ok):
+    values = held(pattern, q, qb)
+    if ok:
+        rowdeck.check_pattern(values, pattern, range(4))
+    else:
+        with pytest.raises(rowdeck.BenchError, match="column 2"):
+            rowdeck.check_pattern(values, pattern, range(4))

@@ -60,3 +60,15 @@ def test_study_fails_on_a_failed_or_garbled_run(monkeypatch, tmp_path, stdout, r
     monkeypatch.setattr(array.subprocess, "run", fake_run(stdout, returncode))
     with pytest.raises(RuntimeError):
         array.run_bench("rowread", "typical", 0, "n.spice", tmp_path, [])
+
+
+def test_table_names_its_command_and_keeps_the_order(tmp_path):
+    table = tmp_path / "table.csv"
+    array.write_table(table, "make study-x", [("dc", "klu", "seconds", 21.456), ("dc", "sparse", "seconds", 3.0)],
+                      columns=("run", "solver", "figure", "value"), digits=2)
+    assert table.read_text().splitlines() == [
+        "# written by make study-x; do not edit by hand",
+        "run,solver,figure,value",
+        "dc,klu,seconds,21.46",
+        "dc,sparse,seconds,3.00",
+    ]

@@ -33,15 +33,16 @@ def run_bench(bench, corner, row, netlist, out, extra):
     return figures
 
 
-def write_table(path, command, figures):
+def write_table(path, command, figures, columns=("corner", "row", "figure", "value"), digits=4):
+    """A CSV of figures, the value last, under a line naming the command that wrote it."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w", newline="") as handle:
         handle.write(f"# written by {command}; do not edit by hand\n")
         writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["corner", "row", "figure", "value"])
-        for corner, row, name, value in figures:
-            writer.writerow([corner, row, name, f"{value:.4f}"])
+        writer.writerow(columns)
+        for *keys, value in figures:
+            writer.writerow([*keys, f"{value:.{digits}f}"])
 
 
 def main(argv=None):

@@ -1,13 +1,13 @@
 """Run time of one DC sweep and one read transient on the extracted tile, with and without KLU."""
 
 import argparse
-import csv
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from hasp_strap import rowdeck
+from hasp_strap.studies import array
 
 REPO = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(REPO / "benches"))
@@ -86,13 +86,8 @@ def main(argv=None):
 
     command = "python3 -m hasp_strap.studies.runtime " + " ".join(argv if argv is not None else sys.argv[1:])
     table = Path(args.table)
-    table.parent.mkdir(parents=True, exist_ok=True)
-    with open(table, "w", newline="") as handle:
-        handle.write(f"# written by {command} with {args.jobs} runs at once; do not edit by hand\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["run", "solver", "figure", "value"])
-        for kind, solver, name, value in figures:
-            writer.writerow([kind, solver, name, f"{value:.2f}"])
+    array.write_table(table, f"{command} with {args.jobs} runs at once", figures,
+                      columns=("run", "solver", "figure", "value"), digits=2)
     print(table)
     return 0
 

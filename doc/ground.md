@@ -85,9 +85,18 @@ The array figures come from `signoff run signoff/sram16x16.toml` (build/signoff/
 
 ### Every position of a row
 
-`make study-snm-positions` runs the bench on every cell of the rows in ROWS (default all 16) at the three corners, and writes doc/studies/snm_positions.csv. A row of 16 cells with both patterns takes about 30 minutes on one core, so all 16 rows at three corners would take about 24 core-hours. We ran rows 0 and 8 (`make study-snm-positions ROWS=0,8 JOBS=6`):
+`make study-snm-positions` runs the bench on every cell of the rows in ROWS (default all 16) at the three corners, and writes doc/studies/snm_positions.csv. A row of 16 cells with both patterns takes about 25 minutes on one core, so all 16 rows at three corners would take about 20 core-hours. We ran rows 0 and 8, the row beside the bottom dummy row and a middle one (`make study-snm-positions ROWS=0,8 JOBS=6`, 25 minutes on 6 cores):
 
-POSITIONS
+| Corner | Row | Worst cell | Best cell | Short form (c0, c3) |
+|---|---|---|---|---|
+| typical | 0 | 226.69 mV, c7 All-Low | 227.27 mV, c0 All-High | 226.70 mV |
+| typical | 8 | 226.68 mV, c7 All-Low | 227.25 mV, c0 All-High | 226.69 mV |
+| slow | 0 | 206.20 mV, c0 All-Low | 206.49 mV, c0 All-High | 206.20 mV |
+| slow | 8 | 206.19 mV, c0 All-Low | 206.48 mV, c0 All-High | 206.19 mV |
+| fast | 0 | 239.97 mV, c15 All-Low | 240.96 mV, c8 All-High | 239.98 mV |
+| fast | 8 | 239.97 mV, c15 All-Low | 240.96 mV, c8 All-High | 239.98 mV |
+
+The worst cells are always the strap-side cells (columns 0, 7, 8 and 15) under All-Low data, which are the cells with the largest knee imbalance, and the same cells are the best ones under All-High data. The spread over a row is under 1 mV at every corner, and row 8 is within 0.02 mV of row 0. The short form in signoff reads column 0, which is one of the four worst cells, so it lands within 0.01 mV of the row's worst figure. With so little spread, the short form is a fair stand-in for the whole row, and the position that matters is the strap side, as the ground model predicts.
 
 ## The fault pulldown_to_access_width
 
