@@ -162,14 +162,20 @@ def power_grid(layout, cell, placed_columns, placed_rows, g, total_width, total_
     devices.pin(layout, cell, "Metal4", "VDD", 0, vdd_bar[0], total_width, vdd_bar[1])
 
 
-def draw(layout, name="hs_sram16x16", bits=16, words=16, span=8,
-         access_length=bitcell.ACCESS_LENGTH, pullup_length=bitcell.PULLUP_LENGTH):
-    cell = layout.create_cell(name)
+def draw_children(layout, access_length, pullup_length):
+    """The bitcell, dummy and strap cells with their pitches, by column kind, and the geometry."""
     bit, g = bitcell.draw(layout, "hs_bitcell", access_length, pullup_length)
     dummy, _ = bitcell.draw(layout, "hs_dummy", access_length, pullup_length, dummy=True)
     tap_column = strap.draw(layout, g)
     children = {"bit": (bit, g.width, g.height), "dummy": (dummy, g.width, g.height),
                 "strap": (tap_column, strap.width(), g.height)}
+    return children, g
+
+
+def draw(layout, name="hs_sram16x16", bits=16, words=16, span=8,
+         access_length=bitcell.ACCESS_LENGTH, pullup_length=bitcell.PULLUP_LENGTH):
+    cell = layout.create_cell(name)
+    children, g = draw_children(layout, access_length, pullup_length)
     placed_columns, total_width = columns(bits, span, g)
     placed_rows, total_height = rows(words, g)
     place_cells(cell, children, placed_columns, placed_rows)

@@ -44,11 +44,7 @@ def label_rows(layout, cell, placed_columns, placed_rows, g):
 def draw(layout, name="hs_span8x2", span=8, rows=2, access_length=bitcell.ACCESS_LENGTH,
          pullup_length=bitcell.PULLUP_LENGTH):
     cell = layout.create_cell(name)
-    bit, g = bitcell.draw(layout, "hs_bitcell", access_length, pullup_length)
-    dummy, _ = bitcell.draw(layout, "hs_dummy", access_length, pullup_length, dummy=True)
-    tap_column = strap.draw(layout, g)
-    children = {"bit": (bit, g.width, g.height), "dummy": (dummy, g.width, g.height),
-                "strap": (tap_column, strap.width(), g.height)}
+    children, g = tile.draw_children(layout, access_length, pullup_length)
     placed_columns, total = columns(span, g)
     placed_rows, height = tile.rows(rows, g, dummy_rows=False)
     tile.place_cells(cell, children, placed_columns, placed_rows)
