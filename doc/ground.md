@@ -4,7 +4,7 @@ hs_sram16x16 is, for now, the bit array alone: 16 rows of 16 hs_bitcell, a groun
 
 ## The array
 
-hasp_strap/tile.py places the cells. From left to right the columns are a dummy column, a strap, bit columns 0 to 7, a strap, bit columns 8 to 15, a strap and a dummy column. From bottom to top the rows are a dummy row, word lines 0 to 15 and a dummy row. Rows alternate in mirror, so two rows share each Metal1 ground line and each VDD line. The array is 53.22 x 49.86 um at pitch (16 x 2.67 + 3 x 1.72 + 2 x 2.67 wide, 18 x 2.77 tall), and signoff measures a bounding box of 2744.9 um2.
+hasp_strap/tile.py places the cells. From left to right the columns are a dummy column, a strap, bit columns 0 to 7, a strap, bit columns 8 to 15, a strap and a dummy column. From bottom to top the rows are a dummy row, word lines 0 to 15 and a dummy row. Rows alternate in mirror, so two rows share each Metal1 ground line and each VDD line. The array is 53.22 x 49.86 um at pitch (16 x 2.67 + 3 x 1.72 + 2 x 2.67 wide, 18 x 2.77 tall), and 54.14 x 50.70 um drawn, because the NWell of the edge cells reaches past the pitch. signoff measures that bounding box, 2744.9 um2.
 
 | Pin | Layer | Where |
 |---|---|---|
@@ -13,19 +13,19 @@ hasp_strap/tile.py places the cells. From left to right the columns are a dummy 
 | VSS | Metal4 | bar along the bottom edge |
 | VDD | Metal4 | bar along the top edge |
 
-The power grid is two Metal4 combs. A VSS line runs up from the bottom bar over the Metal2 VSS strap of each strap column, and a VDD line runs down from the top bar over each VDD strap. At every VDD line of the array, a Metal3 bar 2.3 um tall joins each Metal2 strap to its Metal4 line through four Via2 and four Via3. The bars sit where no word line runs. The dummy columns hold their bitlines at VDD through Via1 to the nearest VDD line, and the dummy cells keep their word lines at VSS, so nothing in the ring ever switches.
+The power grid is two Metal4 combs. A VSS line runs up from the bottom bar over the Metal2 VSS strap of each strap column, and a VDD line runs down from the top bar over each VDD strap. At every VDD line of the array, a Metal3 bar 2.3 um tall joins each Metal2 strap to its Metal4 line through four Via2 and four Via3. The bars sit where no word line runs. The dummy columns hold their bitlines at VDD through a Via1 to the lowest VDD line, and the dummy cells keep their word lines at VSS, so nothing in the ring ever switches.
 
 `make` writes build/gds/hs_sram16x16.gds and build/netlist/hs_sram16x16.spice. The schematic is typed out by hasp_strap/netlist.py from the same floorplan, and the committed copy cells/hs_sram16x16.spice says that it is generated. In `signoff run signoff/sram16x16.toml` the array passes drc on every rule, LU.a and LU.b included, and lvs with 1944 devices and 50 ports. The extraction with wire resistance holds 8775 resistors and 22712 capacitors.
 
 ### Mirroring and the data patterns
 
-Each bitcell has a pull-down source, its knee, on each side edge, and a mirrored neighbour shares that contact. Under All-Low data (Q low in every cell of the row), the A pull-down of each cell conducts the read current, so the knees alternate between two cells' current and none. The tiler mirrors bit column 0 of each span, which puts the conducting A knee of the strap-side cell on its inner edge, shared with its neighbour, and the idle B knee on the strap side. The cell beside the strap then sees the largest knee difference, the edge case of Kato et al., "SRAM Cell Stability Under the Influence of Parasitic Resistances and Data Holding Voltage as a Stability Prober", section II-A. With the other mirror phase, All-High data would give this case instead, so the two patterns together cover both phases.
+Each bitcell has a pull-down source, its knee, on each side edge, and a mirrored neighbour shares that contact. Under All-Low data (Q low in every cell of the row), the A pull-down of each cell conducts the read current, so the knees alternate between two cells' current and none. The tiler mirrors the even bit columns, column 0 of each span among them, which puts the conducting A knee of the strap-side cell on its inner edge, shared with its neighbour, and the idle B knee on the strap side. The cell beside the strap then sees the largest knee difference, the edge case of Kato et al., "SRAM Cell Stability Under the Influence of Parasitic Resistances and Data Holding Voltage as a Stability Prober", section II-A. With the other mirror phase, All-High data would give this case instead, so the two patterns together cover both phases.
 
 Under All-High data (Q high) the B pull-downs conduct. The strap-side knee then carries one cell's current on its own, and the inner knee carries none (section II-B).
 
 ## The rowread bench
 
-benches/rowread.py reads one row at DC. The word line of the row is at VDD, every other word line at VSS, every bitline is held at VDD by a source, and `.nodeset` gives every cell of the array the pattern. The bench finds the two knees of each cell of the row in the extracted netlist by connectivity (hasp_strap/analysis/knees.py): the knee is the source of the NMOS whose drain is Q and whose gate is QB, and of its mirror. It checks that neighbours share knees in the mirror phase of the tile, runs an operating point with KLU for each pattern, and prints:
+benches/rowread.py reads one row at DC. The word line of the row is at VDD, every other word line at VSS, every bitline is held at VDD by a source, and `.nodeset` gives every cell of the array the pattern. The bench finds the two knees of each cell of the row in the extracted netlist by connectivity (hasp_strap/analysis/knees.py): the knee is the source of the NMOS whose drain is Q and whose gate is QB, and of its mirror. It checks that neighbours share knees in the mirror phase of the tile, runs an operating point with KLU for each pattern, checks that every cell of the row still holds the pattern, and prints:
 
 | Figure | Meaning |
 |---|---|
@@ -81,7 +81,7 @@ In signoff the bench runs the short form: the strap-side cell (column 0) and the
 | slow | 206.20 mV | 206.27 mV | 206.49 mV | 206.24 mV | 206.7 mV |
 | fast | 239.98 mV | 240.23 mV | 240.95 mV | 240.12 mV | 241.8 mV |
 
-The array figures come from `signoff run signoff/sram16x16.toml` (build/signoff/sram16x16/spec/snm), and the lone cell's from the cellsnm bench of the same run. The worst cell keeps 206.2 mV, twice the 100 mV limit. The array costs 0.5 to 1.8 mV against the lone cell. About 0.5 mV of that is the coarser step, because the lone cell is swept in 1 mV steps and a lone schematic cell loses 0.5 mV between 1 mV and 20 mV steps. The rest is the ground network, of the size of the knee figures above.
+The array figures come from `signoff run signoff/sram16x16.toml` (build/signoff/sram16x16/spec/snm), and the lone cell's from the cellsnm bench of the same run. The worst case keeps 206.2 mV, twice the 100 mV limit. The array costs 0.5 to 1.8 mV against the lone cell. About 0.5 mV of that is the coarser step, because the lone cell is swept in 1 mV steps and a lone schematic cell loses 0.5 mV between 1 mV and 20 mV steps. The rest is the ground network, of the size of the knee figures above.
 
 ### Every position of a row
 
@@ -100,7 +100,7 @@ The worst cells are always the strap-side cells (columns 0, 7, 8 and 15) under A
 
 ## The fault pulldown_to_access_width
 
-tests/faults/pulldown_to_access_width.patch is a deliberate test bug. It shrinks the pull-down transistors of hs_bitcell from 0.30/0.13 um to the access width, 0.15/0.13 um, in the layout and in the schematics of hs_bitcell and hs_dummy. Its [[fault]] entry rebuilds with `make all`, and signoff runs drc, lvs and pex on the faulted cells and then the read_snm row, which must fail.
+tests/faults/pulldown_to_access_width.patch is a deliberate test bug. It shrinks the pull-down transistors of hs_bitcell from 0.30/0.13 um to the access width, 0.15/0.13 um, in the layout and in the schematics of hs_bitcell and hs_dummy. Its [[fault]] entry plants it in a copy of the project and rebuilds with `make all`. signoff then extracts the faulted array and runs the read_snm row at the three corners, which must fail.
 
 It does not fail. The faulted array keeps 210.2 / 197.7 / 207.6 mV at typical / slow / fast (build/signoff/sram16x16/faults/pulldown_to_access_width), against 226.7 / 206.2 / 240.0 mV for the drawn cell. The kit's narrow NMOS carries more current per um of width than the wide one, so halving the width takes much less than half of the pull-down's strength. `make study-pulldown-width` runs benches/pulldown_width.sp at the typical corner with the gate at 1.2 V:
 
@@ -113,8 +113,21 @@ In a read the pull-down holding the low node works in its linear region, where t
 
 ## Run times
 
-R7 of the design review asked for the extracted tile to be timed before the short forms were set. `make study-runtime` times one DC sweep and one read transient on the extracted tile at the typical corner, each with `option klu` and with `option sparse`, one thread each (doc/studies/runtime.csv):
+R7 of the design review asked for the extracted array to be timed before the short forms were set. `make study-runtime` times one DC sweep and one read transient on the extracted array at the typical corner, each with `option klu` and with `option sparse`, one thread a run (doc/studies/runtime.csv). The DC sweep is the snm bench's sweep of one storage node, an operating point and 61 points. The transient reads row 0 for 2 ns in 5 ps steps from precharged, floating bitlines. The four runs shared the machine with other ngspice runs, one core each.
 
 RUNTIME
 
-SIGNOFF_MINUTES
+KLU is what makes the benches fit in CI, so rowread and snm both set `option klu`. The kit's .spiceinit leaves it off with the remark that it does not yet work for every simulation. On this array every KLU run of the benches and studies above converged, and the two DC sweeps of the timing study wrote the same curve to every digit of the file.
+
+A whole CI run (`CI=true bash .ci/run` on a fresh clone of commit 31067d7, held to two cores with taskset) took 11 minutes 38 seconds. The sign-off groups took:
+
+| Group | Time on 2 cores |
+|---|---|
+| lock, rebuilt | under 1 s |
+| lvs | 4 s |
+| pex | 10 s |
+| drc | 14 s |
+| spec | 340 s |
+| faults | 350 s |
+
+The spec group is mostly the snm bench, about 3.8 minutes of one core at each corner. The faults group rebuilds the faulted cells, checks and extracts them again, and runs read_snm at the three corners. That leaves about 48 minutes of the 60 that CI may take for the benches still to come.
