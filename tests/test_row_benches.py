@@ -147,6 +147,7 @@ def test_snm_deck_forces_each_node_in_turn():
     assert lines[first + 1] == "dc vfq_c0 0 $supply 0.02"
     assert lines[first + 3] == "alter rfq_c0 = 1e12"
     assert "alter rfqb_c3 = 1" in lines
+    assert "let qb_c3 = v(xdut.xbit_r0_c3_qb)" in lines and "print supply" in lines
 
 
 def write_forced(path, sweep, forced, read):
