@@ -62,4 +62,4 @@ On a fresh machine:
 | benches/ | ngspice decks and their scripts |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 
-A run of `CI=true bash .ci/run` on a fresh clone of commit 31067d7, held to two cores with taskset, took 11 minutes 38 seconds. doc/ground.md gives the time of each sign-off group.
+A run of `CI=true bash .ci/run` on a fresh clone of commit 0e06295, held to two cores with taskset, took 12 minutes 15 seconds. doc/ground.md gives the time of each sign-off group.

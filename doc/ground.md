@@ -119,15 +119,15 @@ RUNTIME
 
 KLU is what makes the benches fit in CI, so rowread and snm both set `option klu`. The kit's .spiceinit leaves it off with the remark that it does not yet work for every simulation. On this array every KLU run of the benches and studies above converged, and the two DC sweeps of the timing study wrote the same curve to every digit of the file.
 
-A whole CI run (`CI=true bash .ci/run` on a fresh clone of commit 31067d7, held to two cores with taskset) took 11 minutes 38 seconds. The sign-off groups took:
+A whole CI run (`CI=true bash .ci/run` on a fresh clone of commit 0e06295, held to two cores with taskset) took 12 minutes 15 seconds. The sign-off groups took:
 
 | Group | Time on 2 cores |
 |---|---|
-| lock, rebuilt | under 1 s |
+| lock, rebuilt | under 1 s each |
 | lvs | 4 s |
 | pex | 10 s |
 | drc | 14 s |
-| spec | 340 s |
-| faults | 350 s |
+| spec | 351 s |
+| faults | 376 s |
 
-The spec group is mostly the snm bench, about 3.8 minutes of one core at each corner. The faults group rebuilds the faulted cells, checks and extracts them again, and runs read_snm at the three corners. That leaves about 48 minutes of the 60 that CI may take for the benches still to come.
+The spec group is mostly the snm bench, which took 2.4 minutes of one core at the typical corner when run alone outside signoff (`python3 benches/snm.py --corner typical`). The faults group rebuilds the faulted copy of the project, extracts the array again and runs read_snm at the three corners. That leaves about 47 minutes of the 60 that CI may take for the benches still to come.
