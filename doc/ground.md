@@ -115,9 +115,14 @@ In a read the pull-down holding the low node works in its linear region, where t
 
 R7 of the design review asked for the extracted array to be timed before the short forms were set. `make study-runtime` times one DC sweep and one read transient on the extracted array at the typical corner, each with `option klu` and with `option sparse`, one thread a run (doc/studies/runtime.csv). The DC sweep is the snm bench's sweep of one storage node, an operating point and 61 points. The transient reads row 0 for 2 ns in 5 ps steps from precharged, floating bitlines. The four runs shared the machine with other ngspice runs, one core each.
 
-RUNTIME
+| Run | KLU | Sparse | Sparse over KLU |
+|---|---|---|---|
+| DC sweep, operating point and 61 points | 22 s | 1934 s (32 minutes) | 88 |
+| 2 ns read transient | 89 s | 6605 s (110 minutes) | 74 |
 
-KLU is what makes the benches fit in CI, so rowread and snm both set `option klu`. The kit's .spiceinit leaves it off with the remark that it does not yet work for every simulation. On this array every KLU run of the benches and studies above converged, and the two DC sweeps of the timing study wrote the same curve to every digit of the file.
+Both transients end with the same bitline split, 991.58 mV at 2 ns, and the two DC sweeps wrote the same curve to every digit of the file. Without KLU one corner of the snm bench, eight such sweeps, would take over four hours, and one 2 ns transient nearly two, so the later transient benches must run with KLU too.
+
+KLU is what makes the benches fit in CI, so rowread and snm both set `option klu`. The kit's .spiceinit leaves it off with the remark that it does not yet work for every simulation. On this array every KLU run of the benches and studies above converged.
 
 A whole CI run (`CI=true bash .ci/run` on a fresh clone of commit 0e06295, held to two cores with taskset) took 12 minutes 15 seconds. The sign-off groups took:
 
