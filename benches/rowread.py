@@ -13,34 +13,26 @@ from hasp_strap.analysis import knees  # noqa: E402
 def deck(header, cells, row, pattern, cell_knees):
     lines = [f"* rowread: row {row}, All-{pattern.capitalize()} data"]
     lines += rowdeck.array_lines(header, cells, row, pattern)
-    lines += [".control", "set num_threads=1", "option klu", "op", "let supply = v(vdd)", "print supply"]
+    lines += [".control", "set num_threads=1", "option klu", "op"]
+    lines += rowdeck.probe_lines(row, cell_knees)
     for column, (knee_a, knee_b) in cell_knees.items():
-        lines.append(f"let q_c{column} = v({rowdeck.cell_node(row, column, 'q')})")
-        lines.append(f"let qb_c{column} = v({rowdeck.cell_node(row, column, 'qb')})")
-        lines += [f"print q_c{column}", f"print qb_c{column}"]
         lines.append(f"let knee_a_c{column} = v(xdut.{knee_a})")
         lines.append(f"let knee_b_c{column} = v(xdut.{knee_b})")
-        lines.append(f"let i_bl_c{column} = -i(vbl{column})")
-        lines.append(f"let i_blb_c{column} = -i(vblb{column})")
-        for name in ("knee_a", "knee_b", "i_bl", "i_blb"):
-            lines.append(f"print {name}_c{column}")
+        lines += [f"print knee_a_c{column}", f"print knee_b_c{column}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def read_row(header, cells, folder, row, pattern, cell_knees):
     text = rowdeck.run(deck(header, cells, row, pattern, cell_knees), folder, f"rowread_{pattern}")
-    names = [f"{name}_c{c}" for c in cell_knees
-             for name in ("knee_a", "knee_b", "i_bl", "i_blb", "q", "qb")]
-    values = rowdeck.printed(text, names + ["supply"])
-    rowdeck.check_pattern(values, pattern, cell_knees)
-    return values
+    knee_names = [f"{name}_c{c}" for c in cell_knees for name in ("knee_a", "knee_b")]
+    return rowdeck.checked_probes(text, pattern, cell_knees, knee_names)
 
 
 def figures(values, pattern, columns, edges):
     """Knees in mV, the worst strap-side imbalance and the mean read current of the row."""
     suffix = "" if pattern == "low" else f"_{pattern}"
-    side = "i_bl" if rowdeck.PATTERNS[pattern] == 0 else "i_blb"
+    side = rowdeck.read_side(pattern)
     result = {}
     for column in columns:
         result[f"knee_a_c{column}{suffix}_mv"] = values[f"knee_a_c{column}"] * 1e3

@@ -37,12 +37,9 @@ def deck(header, cells, row, pattern, columns, step):
             node = rowdeck.cell_node(row, column, side)
             lines.append(f"VF{side}_c{column} f{side}_c{column} 0 0")
             lines.append(f"RF{side}_c{column} f{side}_c{column} {node} {OPEN_OHM}")
-    lines += [".control", "set num_threads=1", "option klu", "op",
-              "let supply = v(vdd)", "set supply = $&supply", "print supply"]
-    for column in columns:
-        for side in ("q", "qb"):
-            lines += [f"let {side}_c{column} = v({rowdeck.cell_node(row, column, side)})",
-                      f"print {side}_c{column}"]
+    lines += [".control", "set num_threads=1", "option klu", "op"]
+    lines += rowdeck.probe_lines(row, columns)
+    lines.append("set supply = $&supply")
     for column in columns:
         for forced, other in (("q", "qb"), ("qb", "q")):
             lines += [
@@ -114,8 +111,7 @@ def main(argv=None):
             run_folder = folder / pattern
             text = rowdeck.run(deck(header, cells, args.row, pattern, columns, args.step),
                                run_folder, "snm")
-            names = [f"{side}_c{column}" for column in columns for side in ("q", "qb")]
-            rowdeck.check_pattern(rowdeck.printed(text, names + ["supply"]), pattern, columns)
+            rowdeck.checked_probes(text, pattern, columns)
             for column in columns:
                 results[f"read_snm_r{args.row}_c{column}_{pattern}_mv"] = \
                     cell_snm(run_folder, column) * 1e3

@@ -126,6 +126,48 @@ def array_lines(header, cells, row, pattern):
     return lines
 
 
+# A read cell draws tens of uA from the bitline of its low node; a closed access device, nA
+MIN_READ_CURRENT = 1e-6
+PROBES = ("q", "qb", "i_bl", "i_blb")
+
+
+def probe_lines(row, columns):
+    """Control lines that print the supply and, for each column, Q, QB and both bitline currents."""
+    lines = ["let supply = v(vdd)", "print supply"]
+    for column in columns:
+        lines += [f"let q_c{column} = v({cell_node(row, column, 'q')})",
+                  f"let qb_c{column} = v({cell_node(row, column, 'qb')})",
+                  f"let i_bl_c{column} = -i(vbl{column})",
+                  f"let i_blb_c{column} = -i(vblb{column})"]
+        lines += [f"print {name}_c{column}" for name in PROBES]
+    return lines
+
+
+def read_side(pattern):
+    """The bitline current of the cell's low node, which carries the read current."""
+    return "i_bl" if PATTERNS[pattern] == 0 else "i_blb"
+
+
+def checked_probes(text, pattern, columns, extra=()):
+    """Printed probe values, after checking that every cell holds the pattern and is read."""
+    names = [f"{name}_c{column}" for column in columns for name in PROBES]
+    values = printed(text, names + ["supply"] + list(extra))
+    check_pattern(values, pattern, columns)
+    check_read_current(values, pattern, columns)
+    return values
+
+
+def check_read_current(values, pattern, columns):
+    """Every cell of the read row must draw current from the bitline of its low node.
+
+    Without it the word line is not high and the bench would judge a cell in hold."""
+    side = read_side(pattern)
+    weak = [f"column {column} ({values[f'{side}_c{column}'] * 1e6:.3g} uA)" for column in columns
+            if values[f"{side}_c{column}"] < MIN_READ_CURRENT]
+    if weak:
+        raise BenchError(f"no read current under All-{pattern.capitalize()} data: " + ", ".join(weak))
+
+
 def check_pattern(values, pattern, columns):
     """Every cell of the read row must still hold the pattern at the operating point.
 

@@ -230,3 +230,44 @@ def test_rowread_checks_that_the_row_holds_its_data(pattern, q, qb, ok):
     else:
         with pytest.raises(rowdeck.BenchError, match="column 2"):
             rowdeck.check_pattern(values, pattern, range(4))
+
+
+def probes(pattern, current):
+    values = held(pattern, *((0.05, 1.2) if pattern == "low" else (1.2, 0.05)))
+    for column in range(4):
+        values[f"i_bl_c{column}"], values[f"i_blb_c{column}"] = (50e-6, 1e-9) if pattern == "low" \
+            else (1e-9, 50e-6)
+    values[f"{rowdeck.read_side(pattern)}_c2"] = current
+    return values
+
+
+@pytest.mark.parametrize("pattern", ["low", "high"])
+@pytest.mark.parametrize("current, ok", [(1.01e-6, True), (0.99e-6, False)])
+def test_benches_need_read_current_on_the_low_side(pattern, current, ok):
+    values = probes(pattern, current)
+    if ok:
+        rowdeck.check_read_current(values, pattern, range(4))
+    else:
+        with pytest.raises(rowdeck.BenchError, match="column 2"):
+            rowdeck.check_read_current(values, pattern, range(4))
+
+
+def test_read_current_on_the_wrong_bitline_fails():
+    values = probes("low", 50e-6)
+    values["i_bl_c1"], values["i_blb_c1"] = 1e-9, 50e-6
+    with pytest.raises(rowdeck.BenchError, match="column 1"):
+        rowdeck.check_read_current(values, "low", range(4))
+
+
+def test_probes_must_all_be_printed():
+    text = "supply = 1.2\nq_c0 = 0.05\nqb_c0 = 1.2\ni_bl_c0 = 5e-05\n"
+    with pytest.raises(rowdeck.BenchError, match="i_blb_c0"):
+        rowdeck.checked_probes(text, "low", [0])
+    rowdeck.checked_probes(text + "i_blb_c0 = 1e-09\n", "low", [0])
+
+
+def test_both_decks_probe_the_read_row():
+    for text in (rowread.deck("h.spice", "c.spice", 5, "low", {2: ("vss__a", "vss__b")}),
+                 snm.deck("h.spice", "c.spice", 5, "low", [2], 0.02)):
+        assert "let i_blb_c2 = -i(vblb2)" in text and "print qb_c2" in text
+        assert "let q_c2 = v(xdut.xbit_r5_c2_q)" in text

@@ -25,7 +25,7 @@ Under All-High data (Q high) the B pull-downs conduct. The strap-side knee then 
 
 ## The rowread bench
 
-benches/rowread.py reads one row at DC. The word line of the row is at VDD, every other word line at VSS, every bitline is held at VDD by a source, and `.nodeset` gives every cell of the array the pattern. The bench finds the two knees of each cell of the row in the extracted netlist by connectivity (hasp_strap/analysis/knees.py): the knee is the source of the NMOS whose drain is Q and whose gate is QB, and of its mirror. It checks that neighbours share knees in the mirror phase of the tile, runs an operating point with KLU for each pattern, checks that every cell of the row still holds the pattern, and prints:
+benches/rowread.py reads one row at DC. The word line of the row is at VDD, every other word line at VSS, every bitline is held at VDD by a source, and `.nodeset` gives every cell of the array the pattern. The bench finds the two knees of each cell of the row in the extracted netlist by connectivity (hasp_strap/analysis/knees.py): the knee is the source of the NMOS whose drain is Q and whose gate is QB, and of its mirror. It checks that neighbours share knees in the mirror phase of the tile, runs an operating point with KLU for each pattern, checks that every cell of the row still holds the pattern and draws at least 1 uA from the bitline of its low node, and prints:
 
 | Figure | Meaning |
 |---|---|
@@ -71,7 +71,7 @@ Magic's extraction leaves out the resistance of the silicided Activ, and so does
 
 ## Read SNM in the array
 
-benches/snm.py measures the read butterfly of chosen cells of one row during a full-row read, with the same sources and pattern as rowread. Each cell under test gets a source on Q and one on QB, each behind a resistor that the control script switches between 1 ohm (forced) and 1 Tohm (released). One DC sweep forces Q from 0 to VDD in 20 mV steps and reads QB, a second forces QB and reads Q, and hasp_strap/analysis/butterfly.py takes the smaller lobe. The bench checks that each forced node follows its source within 2 mV. All cells of the row share one run, and the extracted netlist stays as extracted.
+benches/snm.py measures the read butterfly of chosen cells of one row during a full-row read, with the same sources and pattern as rowread. Each cell under test gets a source on Q and one on QB, each behind a resistor that the control script switches between 1 ohm (forced) and 1 Tohm (released). One DC sweep forces Q from 0 to VDD in 20 mV steps and reads QB, a second forces QB and reads Q, and hasp_strap/analysis/butterfly.py takes the smaller lobe. Before the sweeps the bench makes the same two checks as rowread on the cells under test, so a cell that has lost its data or is not being read fails the run instead of giving its hold SNM. It also checks that each forced node follows its source within 2 mV. All cells of the row share one run, and the extracted netlist stays as extracted.
 
 In signoff the bench runs the short form: the strap-side cell (column 0) and the mid-span cell (column 3) of row 0, with All-Low and All-High data. It prints read_snm_r0_cN_PATTERN_mv for each case and read_snm_mv, the least.
 
