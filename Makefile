@@ -1,19 +1,35 @@
 # hasp-strap: layouts, netlists, tests and sign-off of hs_sram16x16
 
 PDK_ROOT ?= /opt/pdk
-PYTHON ?= python3
 KLAYOUT ?= klayout
 export PDK_ROOT
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
+# Python environment
+# The virtual environment sees the base interpreter's packages, so pip fetches only those of
+# requirements.txt that are missing there. Bench commands that signoff runs find its python3
+# first on PATH.
+BASE_PYTHON := $(shell command -v python3)
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
 CELLS := hs_bitcell hs_dummy hs_strap hs_span8x2 hs_sram16x16
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard hasp_strap/*.py hasp_strap/cells/*.py)
 
-.PHONY: all gds netlists test pytest signoff study-sizing study-ground study-snm-positions study-runtime study-pulldown-width clean
+.PHONY: all python gds netlists test pytest signoff study-sizing study-ground study-snm-positions \
+	study-runtime study-pulldown-width study-span clean
 
-all: gds netlists
+all: python gds netlists
+
+python: $(VENV)/ready
+
+$(VENV)/ready: requirements.txt
+	test -x $(PYTHON) || $(BASE_PYTHON) -m venv --system-site-packages $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 gds: $(GDS)
 
@@ -24,40 +40,71 @@ NETLISTS := build/netlist/hs_span8x2.spice build/netlist/hs_sram16x16.spice
 
 netlists: $(NETLISTS)
 
-$(NETLISTS) &: $(SOURCES)
+$(NETLISTS) &: $(SOURCES) $(VENV)/ready
 	$(PYTHON) -m hasp_strap.netlist build/netlist
 
 test: all pytest signoff
 
-pytest:
+pytest: all
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run signoff/sram16x16.toml
 
-study-sizing:
+study-sizing: python
 	$(PYTHON) -m hasp_strap.studies.sizing --out build/study/sizing
 
 EXTRACTED := build/extracted/hs_sram16x16.spice
-JOBS ?= 2
+JOBS ?= $(shell nproc)
 ROWS ?= 0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 STUDY_CORNERS ?= typical,slow,fast
 
 $(EXTRACTED): $(GDS) cells/hs_sram16x16.spice
 	signoff extract signoff/sram16x16.toml hs_sram16x16
 
-study-ground: $(EXTRACTED)
+study-ground: $(EXTRACTED) python
 	$(PYTHON) -m hasp_strap.studies.array rowread --netlist $(EXTRACTED) --out build/study/ground \
 		--table doc/studies/ground_rowread.csv --corners $(STUDY_CORNERS) --jobs $(JOBS)
 
-study-snm-positions: $(EXTRACTED)
+study-snm-positions: $(EXTRACTED) python
 	$(PYTHON) -m hasp_strap.studies.array snm --columns all --rows $(ROWS) --netlist $(EXTRACTED) \
 		--out build/study/snm --table doc/studies/snm_positions.csv --corners $(STUDY_CORNERS) \
 		--jobs $(JOBS)
 
-study-runtime: $(EXTRACTED)
+study-runtime: $(EXTRACTED) python
 	$(PYTHON) -m hasp_strap.studies.runtime --netlist $(EXTRACTED) --out build/study/runtime \
 		--table doc/studies/runtime.csv --jobs $(JOBS)
+
+# Strap span study
+SPANS := 4 8 16
+comma := ,
+empty :=
+space := $(empty) $(empty)
+SPAN_GDS := $(SPANS:%=build/span/%/gds/hs_sram16x16.gds)
+SPAN_NETLISTS := $(SPANS:%=build/span/%/netlist/hs_sram16x16.spice)
+SPAN_EXTRACTED := $(SPANS:%=build/span/%/extracted/hs_sram16x16.spice)
+SPAN_REPORTS := $(SPANS:%=build/signoff/span%/report.json)
+LEAF_SCHEMATICS := cells/hs_bitcell.spice cells/hs_dummy.spice cells/hs_strap.spice
+
+$(SPAN_GDS): build/span/%/gds/hs_sram16x16.gds: $(SOURCES)
+	$(KLAYOUT) -zz -rd out=build/span/$*/gds -rd cells=hs_sram16x16 -rd strap_span=$* -r hasp_strap/build.py
+
+$(SPAN_NETLISTS): build/span/%/netlist/hs_sram16x16.spice: $(SOURCES) $(LEAF_SCHEMATICS) $(VENV)/ready
+	$(PYTHON) -m hasp_strap.netlist build/span/$*/netlist --span $*
+
+$(SPAN_EXTRACTED): build/span/%/extracted/hs_sram16x16.spice: build/span/%/gds/hs_sram16x16.gds \
+		build/span/%/netlist/hs_sram16x16.spice
+	signoff extract signoff/span.toml -D span=$* --out build/span/$*/extract --to build/span/$*/extracted hs_sram16x16
+
+# The study reads the verdict from report.json, so a span that fails drc must not stop make.
+$(SPAN_REPORTS): build/signoff/span%/report.json: build/span/%/gds/hs_sram16x16.gds \
+		build/span/%/netlist/hs_sram16x16.spice
+	signoff run signoff/span.toml -D span=$* --only drc || true
+
+study-span: $(SPAN_EXTRACTED) $(SPAN_REPORTS) python
+	$(PYTHON) -m hasp_strap.studies.span --spans $(subst $(space),$(comma),$(SPANS)) \
+		--corners $(STUDY_CORNERS) --out build/study/span --table doc/studies/strap_span.csv \
+		--plot doc/figures/strap_span_knees.png --jobs $(JOBS)
 
 study-pulldown-width:
 	mkdir -p build/study/pulldown_width

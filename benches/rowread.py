@@ -51,8 +51,8 @@ def main(argv=None):
         _, devices = knees.read_subckt(cells, rowdeck.TOP)
         columns = list(range(rowdeck.BITS))
         cell_knees = knees.row_knees(devices, args.row, columns)
-        knees.check_mirrored_row(cell_knees, rowdeck.SPAN)
-        edges = rowdeck.strap_side_columns()
+        knees.check_mirrored_row(cell_knees, args.span)
+        edges = rowdeck.strap_side_columns(span=args.span)
         results = {}
         for pattern in rowdeck.PATTERNS:
             values = read_row(header, cells, folder, args.row, pattern, cell_knees)

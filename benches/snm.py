@@ -20,9 +20,9 @@ STEP_V = 0.02                   # 20 mV steps cost under 0.5 mV of SNM on the lo
 FORCE_TOLERANCE_V = 2e-3
 
 
-def default_columns():
+def default_columns(span=rowdeck.SPAN):
     """The strap-side cell and the mid-span cell of the first span."""
-    return [0, rowdeck.SPAN // 2 - 1]
+    return [0, span // 2 - 1]
 
 
 def curve_file(column, side):
@@ -103,7 +103,7 @@ def main(argv=None):
     elif args.columns:
         columns = [int(c) for c in args.columns.split(",")]
     else:
-        columns = default_columns()
+        columns = default_columns(args.span)
     try:
         header, cells, folder = rowdeck.environment(args)
         results = {}

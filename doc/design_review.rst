@@ -2,8 +2,10 @@ Design review
 =============
 
 The first table keeps the faults R1 to R8 that the review of the plan found
-before any design work: the failing case, its severity, the fix or the
-reason for none, and the test or run that covers it. The second table keeps
+before any design work, and R13, found later when the plan's own layout
+checks were compared with the rules that signoff's drc runs: the failing
+case, its severity, the fix or the reason for none, and the test or run that
+covers it. The second table keeps
 three cases found later by reading the plan, with nothing simulated; each
 names the rule that its part must follow when it is built, and the rule also
 stands in the reason of that part's row in signoff/pending. "Not built yet"
@@ -100,10 +102,10 @@ means that a later part of the project builds the covering test, and names it.
        LU.b as pending rows starting 'tool:'. hs_strap ties the NWell with
        an N+ tie of its own rather than the kit's ntap1, whose nBuLay makes
        Magic extract the neighbouring pull-up sources as pnpMPA. The array
-       hs_sram16x16 passes drc on every rule, LU.a and LU.b included. Not
-       built yet: drc of hs_replica and the periphery, and the latch-up
-       check with its planted cases (an NMOS 21 um from a ptap and a PMOS
-       21 um from an ntap must fail, the same at 19 um must pass).
+       hs_sram16x16 passes drc on every rule, LU.a and LU.b included. The
+       project's own latch-up check and its planted cases were dropped by
+       R13, because signoff's drc measures LU.a and LU.b with the kit's
+       deck. Not built yet: drc of hs_replica and the periphery.
    * - R7
      - The first bench list does not fit CI: at 16 ms per transient
        iteration and 85 ms per DC point on one thread for a 2,052-transistor
@@ -140,6 +142,26 @@ means that a later part of the project builds the covering test, and names it.
        The faulted array keeps 197.7 mV at the slow corner, so the fault
        survives and stays on the pending list with its figures
        (doc/ground.md).
+
+   * - R13
+     - The plan had the project write its own latch-up and wide-metal
+       checks. On the drawn array both would measure LU.a, LU.b and the
+       spaces beside wide lines (M1.e, M1.f and the same rules up to
+       TopMetal2), which signoff's drc already judges on every layout with
+       the kit's deck, so the project would keep a second judge of rules
+       that signoff checks.
+     - medium
+     - The two checks are dropped. signoff's drc measures the rules, and
+       the strap span study reads the LU items of signoff's report.json at
+       each span beside the distance to the nearest tie counted from the
+       cell pitches. The guard-ring check stays, because no rule of the
+       kit's deck covers it.
+     - Built: ``make study-span`` runs ``signoff run signoff/span.toml -D
+       span=N --only drc`` at spans 4, 8 and 16 and reads its report with
+       hasp_strap/analysis/drc_report.py. LU.a and LU.b pass at spans 4
+       and 8 and fail at span 16, on the same side of 20 um as the counted
+       distances in doc/ground.md. The drc logs of those runs show the
+       kit's deck executing M1.e to M5.f and TM2.bR.
 
 .. list-table:: Cases from the second review
    :header-rows: 1

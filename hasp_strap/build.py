@@ -18,14 +18,14 @@ def new_layout():
     return layout
 
 
-def library():
+def library(span_columns=8):
     """Each cell as (name, function that draws it into a fresh layout)."""
     return [
         ("hs_bitcell", lambda layout: bitcell.draw(layout, "hs_bitcell")[0]),
         ("hs_dummy", lambda layout: bitcell.draw(layout, "hs_dummy", dummy=True)[0]),
         ("hs_strap", lambda layout: strap.draw(layout, bitcell.geometry())),
         ("hs_span8x2", lambda layout: span.draw(layout, "hs_span8x2", span=8, rows=2)),
-        ("hs_sram16x16", lambda layout: tile.draw(layout, "hs_sram16x16")),
+        ("hs_sram16x16", lambda layout: tile.draw(layout, "hs_sram16x16", span=span_columns)),
     ]
 
 
@@ -36,9 +36,9 @@ def write(cell, path):
     cell.layout().write(path, options)
 
 
-def main(out_dir, only=None):
+def main(out_dir, only=None, span_columns=8):
     os.makedirs(out_dir, exist_ok=True)
-    for name, draw in library():
+    for name, draw in library(span_columns):
         if only and name not in only:
             continue
         layout = new_layout()
@@ -53,4 +53,5 @@ def main(out_dir, only=None):
 
 
 if __name__ == "__main__" or "out" in globals():
-    main(globals().get("out", "build/gds"), [c for c in globals().get("cells", "").split(",") if c])
+    main(globals().get("out", "build/gds"), [c for c in globals().get("cells", "").split(",") if c],
+         int(globals().get("strap_span", "8")))

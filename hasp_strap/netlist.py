@@ -2,6 +2,7 @@
 
 import argparse
 import os
+from pathlib import Path
 
 from hasp_strap import tile
 from hasp_strap.cells import bitcell, span
@@ -62,12 +63,27 @@ def tile_netlist(name="hs_sram16x16", bits=16, words=16, span_columns=8):
     return "\n".join(lines) + "\n"
 
 
-def main():
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+LEAF_CELLS = ("hs_bitcell", "hs_dummy", "hs_strap")
+
+
+def with_leaf_cells(text):
+    """The netlist followed by the hand-written schematics of the cells it places."""
+    return text + "".join((CELLS / f"{name}.spice").read_text() for name in LEAF_CELLS)
+
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("out", help="folder for the schematics")
-    args = parser.parse_args()
+    parser.add_argument("--span", type=int, help="only hs_sram16x16, at this strap span, "
+                        "with the leaf cells' schematics in the same file")
+    args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
-    for name, text in (("hs_span8x2", span_netlist()), ("hs_sram16x16", tile_netlist())):
+    if args.span is None:
+        netlists = (("hs_span8x2", span_netlist()), ("hs_sram16x16", tile_netlist()))
+    else:
+        netlists = (("hs_sram16x16", with_leaf_cells(tile_netlist(span_columns=args.span))),)
+    for name, text in netlists:
         path = os.path.join(args.out, name + ".spice")
         with open(path, "w") as handle:
             handle.write(text)

@@ -60,6 +60,7 @@ def add_arguments(parser):
     parser.add_argument("--netlist", help="extracted tile, outside signoff")
     parser.add_argument("--out", help="run folder, outside signoff")
     parser.add_argument("--row", type=int, default=0, help="word line of the read row")
+    parser.add_argument("--span", type=int, default=SPAN, help="bit columns between straps")
 
 
 def environment(args):

@@ -66,6 +66,17 @@ def rows(words, g, dummy_rows=True):
     return placed, g.height * len(kinds)
 
 
+def tie_distances(span, g):
+    """Largest distance in um from a bit cell's Activ to the nearest tie, counted from the pitches.
+
+    LU.a is measured to the well tie and LU.b to the substrate tie. The farthest heads sit on the
+    shared cell edge in the middle of a span, span / 2 cell pitches from a strap, and both ties
+    are centred in the strap."""
+    reach = span / 2 * g.width
+    return {"LU.a": reach + (strap.width() - strap.NTIE_WIDTH) / 2,
+            "LU.b": reach + (strap.width() - strap.TAP_LENGTH) / 2}
+
+
 def place(cell, child, column, row, width, height):
     x = column.x + width if column.mirrored else column.x
     y = row.y + height if row.mirrored else row.y

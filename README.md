@@ -20,16 +20,18 @@ Signoff runs three benches of ours at every corner of the specification.
 | rowread | knee voltages of every cell of row 0 in a full-row read of the extracted array, and the worst knee imbalance beside a strap |
 | snm | read SNM of the strap-side and mid-span cells of row 0 in a full-row read of the extracted array, All-Low and All-High data |
 
-doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the fault pulldown_to_access_width and the run times. doc/design_review.rst keeps the review findings and what covers each.
+doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the strap span study, the fault pulldown_to_access_width and the run times. doc/design_review.rst keeps the review findings and what covers each.
 
 ## Set-up
 
-The project needs the chip machine's tools on PATH: KLayout, ngspice, Magic, Netgen and the sign-off command `signoff`, with the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk). Python packages are in requirements.txt.
+The project needs the chip machine's tools on PATH: KLayout, ngspice, Magic, Netgen and the sign-off command `signoff`, with the ihp-sg13g2 kit under $PDK_ROOT (default /opt/pdk), and python3 with its venv module.
 
 On a fresh machine:
 
-    make          # every GDS in build/gds and every generated netlist in build/netlist
+    make          # build/venv, every GDS in build/gds and every generated netlist in build/netlist
     make test     # pytest, then signoff run signoff/sram16x16.toml; fails when signoff fails
+
+`make` creates a virtual environment in build/venv that sees the packages of python3, and installs into it those of requirements.txt that python3 lacks. It works the same where python3 is the system's externally managed Python, which refuses a plain `pip install`. Every make target and every bench that signoff runs uses build/venv.
 
 `signoff` is the sign-off of this project. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on the rows of signoff/pending, each with its reason. .ci/run installs what CI uses, prints signoff/pending and calls `make test`.
 
@@ -41,6 +43,7 @@ On a fresh machine:
 | `make study-ground` | rowread on the extracted array at three corners, writing doc/studies/ground_rowread.csv |
 | `make study-snm-positions` | snm at every cell of the rows in ROWS (default all) at three corners, JOBS runs at once, writing doc/studies/snm_positions.csv |
 | `make study-runtime` | one DC sweep and one read transient on the extracted array with KLU and with the sparse solver, writing doc/studies/runtime.csv |
+| `make study-span` | hs_sram16x16 at spans 4, 8 and 16: rowread and snm at three corners, and signoff's LU.a and LU.b, writing doc/studies/strap_span.csv and doc/figures/strap_span_knees.png |
 | `make study-pulldown-width` | drain current of the kit's NMOS at 0.30 and 0.15 um width |
 | `make clean` | removes build/ |
 
@@ -56,10 +59,10 @@ On a fresh machine:
 | hasp_strap/ground.py | the R_eff and V_edge hand model |
 | hasp_strap/tile.py | the floorplan and drawing of hs_sram16x16 |
 | hasp_strap/rowdeck.py | the full-row read decks behind rowread and snm |
-| hasp_strap/analysis/ | butterfly (static noise margin) and knees (knee nodes by connectivity) |
+| hasp_strap/analysis/ | butterfly (static noise margin), knees (knee nodes by connectivity) and drc_report (LU items of signoff's report.json) |
 | hasp_strap/studies/ | drivers of the make study targets |
 | cells/ | schematics, hand-written but for hs_span8x2.spice and hs_sram16x16.spice, which netlist.py writes |
 | benches/ | ngspice decks and their scripts |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | sign-off configuration, the locked limits and the pending list, and span.toml, which the span study runs on the array at other spans |
 
 A run of `CI=true bash .ci/run` on a fresh clone of commit 0e06295, held to two cores with taskset, took 12 minutes 15 seconds. doc/ground.md gives the time of each sign-off group.

@@ -1,6 +1,6 @@
 # The strapped array and its ground network
 
-hs_sram16x16 is, for now, the bit array alone: 16 rows of 16 hs_bitcell, a ground strap every 8 bit columns and a ring of hs_dummy. The periphery comes later under the same name. This document describes the array, the two benches that measure it after extraction, and what they found about the ground network and the read SNM.
+hs_sram16x16 is, for now, the bit array alone: 16 rows of 16 hs_bitcell, a ground strap every 8 bit columns and a ring of hs_dummy. The periphery comes later under the same name. This document describes the array, the two benches that measure it after extraction, and what they found about the ground network, the read SNM and the strap span.
 
 ## The array
 
@@ -97,6 +97,56 @@ The array figures come from `signoff run signoff/sram16x16.toml` (build/signoff/
 | fast | 8 | 239.97 mV, c15 All-Low | 240.96 mV, c8 All-High | 239.98 mV |
 
 The worst cells are always the strap-side cells (columns 0, 7, 8 and 15) under All-Low data, which are the cells with the largest knee imbalance, and the same cells are the best ones under All-High data. The spread over a row is under 1 mV at every corner, and row 8 is within 0.02 mV of row 0. The short form in signoff reads column 0, which is one of the four worst cells, so it lands within 0.01 mV of the row's worst figure. With so little spread, the short form is a fair stand-in for the whole row, and the position that matters is the strap side, as the ground model predicts.
+
+## Strap span
+
+The span is the number of bit columns between two straps. It sets two things that pull in opposite directions. A wider span leaves more current on the ground line between two straps, which raises the knee imbalance, and it puts the cells in its middle farther from the strap's ties, which the latch-up rules LU.a and LU.b bound at 20 um. A narrower span costs a strap column of 1.72 um more often.
+
+`make study-span` draws hs_sram16x16 at spans 4, 8 and 16. Span 16 has straps only at the two edges of the 16 bit columns. For each span make writes build/span/N/gds and a schematic with the leaf cells in the same file (`python3 -m hasp_strap.netlist --span N`), extracts the array with `signoff extract signoff/span.toml -D span=N`, and runs `signoff run signoff/span.toml -D span=N --only drc`, which keeps its report apart in build/signoff/spanN/report.json. The study then runs rowread and snm on each extracted span at the three corners, one thread and one folder a run, and reads the LU.a and LU.b items of hs_sram16x16 from each report with hasp_strap/analysis/drc_report.py. It writes doc/studies/strap_span.csv and doc/figures/strap_span_knees.png. A report that is missing or unreadable, or a drc run that did not complete on the array, is printed as "not run" and fails the study. The run below took 7.5 minutes on 6 cores (`make study-span JOBS=6`), with the build, extraction and drc of the three spans.
+
+### Ground and read SNM at each span
+
+Row 0 of each extracted span (`make study-span`). The read SNM is the least of the strap-side cell (column 0) and the mid-span cell (column N/2 - 1) under both patterns. The hand model is ground.py's V_edge with R_k and R_g counted on the drawn row and I_cell from the same rowread run.
+
+| Span | Corner | edge_imbalance | Hand model | i_cell | Read SNM | Area |
+|---|---|---|---|---|---|---|
+| 4 | typical | 2.01 mV | 1.97 mV | 53.4 uA | 226.80 mV | 2919.3 um2 |
+| 4 | slow | 1.06 mV | 1.04 mV | 28.1 uA | 206.26 mV | |
+| 4 | fast | 3.35 mV | 3.29 mV | 89.0 uA | 240.11 mV | |
+| 8 | typical | 2.11 mV | 2.07 mV | 53.2 uA | 226.70 mV | 2744.9 um2 |
+| 8 | slow | 1.11 mV | 1.09 mV | 28.0 uA | 206.20 mV | |
+| 8 | fast | 3.51 mV | 3.44 mV | 88.7 uA | 239.98 mV | |
+| 16 | typical | 2.25 mV | 2.25 mV | 52.9 uA | 226.49 mV | 2657.7 um2 |
+| 16 | slow | 1.19 mV | 1.19 mV | 27.9 uA | 206.09 mV | |
+| 16 | fast | 3.75 mV | 3.74 mV | 88.0 uA | 239.70 mV | |
+
+The area is the drawn bounding box, as signoff's lvs measures it. The hand model stays within 2% of the extracted row at every span and corner, so no difference needs explaining. tests/test_span_study.py checks it to within 20% against the committed table. Doubling the span from 8 to 16 adds only 4 R_g = 3.7 ohm to the 38.8 ohm of R_eff, because the knee contact sets most of it, so the imbalance grows by about 7%.
+
+![Knee A of every cell of row 0 under All-Low data at spans 4, 8 and 16](figures/strap_span_knees.png)
+
+The plot shows knee A, the conducting knee under All-Low data, of every cell of row 0. The level of the knees grows with the span much faster than their imbalance. Each strap takes the current of half a span from each side, so at span 16 the two straps each take half of the row's 0.85 mA, and the strap-side knees sit at 6.4 mV at the typical corner against 4.5 mV at span 8. Along the ground line the knees rise by another 1.2 mV toward the middle of the span. That common rise moves both knees of a cell together, so edge_imbalance does not count it, but it lowers the read SNM a little. The read SNM loses 0.1 to 0.3 mV from span 8 to span 16.
+
+### Latch-up distance at each span
+
+signoff's drc runs the kit's LU.a (P+ Activ in NWell to the nearest well tie) and LU.b (N+ Activ in PWell to the nearest substrate tie), both at most 20 um. Beside its verdict we count the largest distance from a bit cell to its nearest tie from the pitches. The farthest device heads sit on the shared cell edge in the middle of a span, N/2 cell pitches of 2.67 um from a strap, and each tie is centred in the 1.72 um strap. The well tie is 1.0 um wide and the ptap 0.78 um, so the tie's edge is another 0.36 um or 0.47 um inside the strap (tile.tie_distances).
+
+| Span | LU.a | Counted to the well tie | LU.b | Counted to the substrate tie |
+|---|---|---|---|---|
+| 4 | pass | 5.70 um | pass | 5.81 um |
+| 8 | pass | 11.04 um | pass | 11.15 um |
+| 16 | fail, 18 places | 21.72 um | fail, 18 places | 21.83 um |
+
+The plan gave 11.5 um at span 8 and 22.2 um at span 16, and the count on the drawn strap is 0.35 to 0.37 um less. At span 16 signoff marks each rule at 18 places, one in each of the 18 rows, each centred on x = 25.75 um, the middle of the span. The count and the deck agree on which side of 20 um every span lies.
+
+### Which bound sets the span
+
+The ground network does not. With the largest read current of the study, 89.0 uA at the fast corner, the hand model reaches the 20 mV edge_imbalance limit only at a span of 413 bit columns. Latch-up does. The counted distance stays within 20 um up to a span of 14, and signoff passes span 8 and fails span 16. A 16-column array must split into equal spans, so 8 is the widest span this array can use.
+
+Ties inside the array would lift the latch-up bound, and the span could then grow until the knee level, not the imbalance, cost too much read SNM. In this array that would buy the strap columns. Going from span 8 to span 16 saves 87 um2, 3.2% of the array, and span 4 costs 174 um2, 6.4%, more than span 8. The ties themselves take area that a strap column now provides. We have not drawn an in-array tie, so its cost is not counted here.
+
+### The rules that signoff measures
+
+LU.a and LU.b, and the spaces beside wide lines (M1.e and M1.f, the same rules on Metal2 to Metal5, and TM2.bR on TopMetal2), are rules of the kit's own KLayout deck, and signoff's drc runs that deck on every layout it judges. The drc logs of each span show the deck executing them (build/signoff/span8/drc/front.log for LU.b, extra.log for LU.a, back.log for the metal rules). The kit's deck has no wide-line rule for TopMetal1. The project therefore keeps no latch-up or wide-metal script of its own, because a second judge of a rule that signoff checks could only disagree with the deck that settles it. The span study reads signoff's LU items instead, and the rows unbuilt:check:latchup and unbuilt:check:wide_metal have left signoff/pending for this reason.
 
 ## The fault pulldown_to_access_width
 
