@@ -39,6 +39,14 @@ def test_strap_side_columns_by_hand():
     # straps at column boundaries 0, 8 and 16
     assert rowdeck.strap_side_columns(16, 8) == [0, 7, 8, 15]
     assert rowdeck.strap_side_columns(16, 4) == [0, 3, 4, 7, 8, 11, 12, 15]
+    assert rowdeck.strap_side_columns(16, 16) == [0, 15]
+
+
+def test_snm_short_form_follows_the_span():
+    assert snm.default_columns() == [0, 3]
+    assert snm.default_columns(16) == [0, 7]
+    assert snm.default_columns(4) == [0, 1]
+    assert rowdeck.parser("x").parse_args([]).span == 8
 
 
 def test_printed_reads_values_and_fails_on_missing_or_garbled():

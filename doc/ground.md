@@ -174,15 +174,15 @@ Both transients end with the same bitline split, 991.58 mV at 2 ns, and the two 
 
 KLU is what makes the benches fit in CI, so rowread and snm both set `option klu`. The kit's .spiceinit leaves it off with the remark that it does not yet work for every simulation. On this array every KLU run of the benches and studies above converged.
 
-A whole CI run (`CI=true bash .ci/run` on a fresh clone of commit 0e06295, held to two cores with taskset) took 12 minutes 15 seconds. The sign-off groups took:
+A whole CI run (`CI=true bash .ci/run` on a fresh clone of commit 05a9102, with PATH=/usr/local/bin:/usr/bin:/bin, an empty HOME and two cores held with taskset) took 13 minutes 16 seconds, with the set-up of build/venv on the system's Python. `make study-span` ran on the other six cores of the machine at the same time. The sign-off groups took:
 
 | Group | Time on 2 cores |
 |---|---|
 | lock, rebuilt | under 1 s each |
 | lvs | 4 s |
-| pex | 10 s |
-| drc | 14 s |
-| spec | 351 s |
-| faults | 376 s |
+| pex | 9 s |
+| drc | 12 s |
+| spec | 421 s |
+| faults | 358 s |
 
-The spec group is mostly the snm bench, which took 2.4 minutes of one core at the typical corner when run alone outside signoff (`python3 benches/snm.py --corner typical`). The faults group rebuilds the faulted copy of the project, extracts the array again and runs read_snm at the three corners. That leaves about 47 minutes of the 60 that CI may take for the benches still to come.
+The spec group is mostly the snm bench, which took 2.4 minutes of one core at the typical corner when run alone outside signoff (`python3 benches/snm.py --corner typical`). The faults group rebuilds the faulted copy of the project, extracts the array again and runs read_snm at the three corners. That leaves about 46 minutes of the 60 that CI may take for the benches still to come.
