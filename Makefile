@@ -97,8 +97,10 @@ $(SPAN_EXTRACTED): build/span/%/extracted/hs_sram16x16.spice: build/span/%/gds/h
 	signoff extract signoff/span.toml -D span=$* --out build/span/$*/extract --to build/span/$*/extracted hs_sram16x16
 
 # The study reads the verdict from report.json, so a span that fails drc must not stop make.
+# Remove the old report first, so that a run that stops before writing leaves none to be read.
 $(SPAN_REPORTS): build/signoff/span%/report.json: build/span/%/gds/hs_sram16x16.gds \
 		build/span/%/netlist/hs_sram16x16.spice
+	rm -f $@
 	signoff run signoff/span.toml -D span=$* --only drc || true
 
 study-span: $(SPAN_EXTRACTED) $(SPAN_REPORTS) python
