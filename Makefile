@@ -21,7 +21,7 @@ SOURCES := $(wildcard hasp_strap/*.py hasp_strap/cells/*.py)
 
 .PHONY: all python gds netlists test pytest signoff study-sizing study-ground study-snm-positions \
 	study-runtime study-pulldown-width study-span study-write-positions study-leak study-hold \
-	study-hand study-trajectory study-retention-mismatch study-hold-settle clean
+	study-hand study-trajectory study-retention-mismatch study-hold-settle study-read-path clean
 
 all: python gds netlists
 
@@ -108,6 +108,13 @@ study-retention-mismatch: $(EXTRACTED) python
 study-hold-settle: $(EXTRACTED) python
 	$(PYTHON) -m hasp_strap.studies.retention settle --netlist $(EXTRACTED) \
 		--out build/study/hold_settle --table doc/studies/hold_settle.csv --jobs $(JOBS)
+
+# Read path at schematic level on the extracted bit column
+READ_PATH_CORNERS ?= typical
+
+study-read-path: $(EXTRACTED) python
+	$(PYTHON) -m hasp_strap.studies.read_path --netlist $(EXTRACTED) --out build/study/read_path \
+		--table doc/studies/read_path.csv --corners $(READ_PATH_CORNERS) --levers --jobs $(JOBS)
 
 # Strap span study
 SPANS := 4 8 16

@@ -5,13 +5,16 @@ The first table keeps the faults R1 to R8 that the review of the plan found
 before any design work, and R13, found later when the plan's own layout
 checks were compared with the rules that signoff's drc runs: the failing
 case, its severity, the fix or the reason for none, and the test or run that
-covers it. The second table keeps
-three cases found later by reading the plan, with nothing simulated; each
-names the rule that its part must follow when it is built, and the rule also
-stands in the reason of that part's row in signoff/pending until the part is
-built. "Not built yet" means that a later part of the project builds the
-covering test, and names it. Where the part is built, the status names the
-bench and the document that cover the case.
+covers it. The second table keeps S1 to S3 of the second review, which
+read the plan with nothing simulated. Each of them names the rule that its
+part must follow when it is built, and the rule also stands in the reason of
+that part's row in signoff/pending until the part is built. The third table
+keeps R9 to R12 of the third review, which looked for failures in ordinary
+operation and at mode changes of the read and write paths, with short
+schematic runs where a number decided the case. It has the same columns as
+the first table. "Not built yet" means that a later part of the project
+builds the covering test, and names it. Where the part is built, the status
+names the bench and the document that cover the case.
 
 .. list-table:: Faults found by the review of the plan
    :header-rows: 1
@@ -33,8 +36,12 @@ bench and the document that cover the case.
        addressed one, hiding the detector and buffer delays. The trim
        becomes switched load on the replica bitline. Targets at each corner:
        85 to 110 mV at code 0, at least 140 mV at code 7.
-     - Not built yet: the schematic read-path deck at three corners, codes 0
-       to 7, printing split_mv, then the sense bench on the extracted tile.
+     - Partly built: ``make study-read-path`` runs the schematic read path
+       on an extracted bit column at codes 0 to 7 and prints split_mv. At
+       the typical corner it gives 96.6 mV at code 0 and 156.0 mV at code 7
+       with 120 fF of padding, k = 7 and a lead of 170 ps
+       (doc/read_path.md). Not built yet: the slow and fast corners (the
+       read path, part 2) and the sense bench on the extracted tile.
    * - R2
      - Halving the replica load shortens only the tracked part of the
        split, so from a calibrated 130 mV the split falls only to 84 to
@@ -45,9 +52,12 @@ bench and the document that cover the case.
        lead, so that the halved load lands below 70 mV at the calibrated
        code. Better tracking also steadies the split over corners; nothing
        is weakened.
-     - Not built yet: the [[fault]] run of replica_load_halved with the
-       committed codes at three corners, and the read-path deck with the
-       replica load halved.
+     - Partly built: the read-path study prints the split with every load
+       on the replica bitline halved at every code. At the typical corner
+       it is 62.9 mV at code 2, the code closest to 110 mV
+       (doc/read_path.md). Not built yet: the other corners (the read path,
+       part 2) and the [[fault]] run of replica_load_halved with the
+       committed codes at three corners.
    * - R3
      - With the write driver gated by the registered WE alone, it keeps
        pulling through the precharge after a write: BL stops at 0.74 to
@@ -58,7 +68,7 @@ bench and the document that cover the case.
      - WLEN is in the write driver's stack, so the driver lets go when the
        word line closes; PCHB stays low for a minimum time; a new cycle
        starts only once DONE is low. (The plan also dropped WE with WLEN;
-       case 1 below keeps WE high until DONE is low instead.)
+       S1 below keeps WE high until DONE is low instead.)
      - Not built yet: the pattern bench at each corner, with row 0 written
        0x5555 and then row 15 read holding 0xAAAA, two writes of opposite
        data in a row, and every bitline within 50 mV of VDD when PCHB rises.
@@ -70,7 +80,7 @@ bench and the document that cover the case.
        sees no edge.
      - medium
      - The output latch loads only when SE is high and WE is low (which
-       needs WE held high to the end of the cycle, case 1 below).
+       needs WE held high to the end of the cycle, S1 below).
      - Not built yet: the co-simulation that reads row A (data X), writes
        row B (not X) and finds DOUT still X, and an access bench that reads
        data opposite to what DOUT holds.
@@ -84,9 +94,12 @@ bench and the document that cover the case.
        corner, and built as binary-weighted replica load (one unit of about
        10% of the replica load moves the split by about 8 mV). Calibration
        fails and says so when no code fits.
-     - Not built yet: the trim sweep of all codes at three corners printing
-       each step, and calibration unit tests with no fitting code and with
-       codes that straddle the window, both of which must fail.
+     - Partly built: the read-path study runs every code and gives steps
+       of 8.0 to 8.9 mV at the typical corner from switched replica load
+       (doc/read_path.md). Not built yet: the other corners (the read path,
+       part 2), the trim sweep on the extracted tile, and calibration unit
+       tests with no fitting code and with codes that straddle the window,
+       both of which must fail.
    * - R6
      - The kit's DRC reports LU.a and LU.b on a lone pair of transistor
        PCells without taps, so every tapless primitive fails, and nothing
@@ -173,21 +186,23 @@ bench and the document that cover the case.
    :header-rows: 1
    :widths: 8 32 12 48
 
-   * - Case
+   * - Row
      - Failing case
      - Status
      - Rule the part must follow when it is built
-   * - 1
+   * - S1
      - Every write overwrites DOUT. At the end of a write the controller
        drops WLEN and WE together, but SE stays high until precharge resets
        the replica bitline, so for a while SE is high with WE low and the
        output latch loads the written data.
-     - not built yet (hs_ctrl, hs_out_latch, pattern bench)
+     - partly built. The schematic hs_out_latch loads only when SE is
+       high and WE is low. Not built yet: the controller hs_ctrl and its
+       Icarus test (the Verilog part), and the pattern bench.
      - At the end of a write the controller drops only WLEN, which releases
        the write driver, and keeps WE high until DONE is low. The output
        latch loads only when SE is high and WE is low. The pattern bench
        checks DOUT after every write.
-   * - 2
+   * - S2
      - The write bench tests only one storage node: it sweeps BL alone, so
        a cell that writes badly through BLB, or at another position in the
        row, passes.
@@ -196,7 +211,7 @@ bench and the document that cover the case.
        stored value, at every position of the row (short form in CI: the
        strap-side and mid-span cells, both sides), and reports the lowest
        trip voltage.
-   * - 3
+   * - S3
      - The retention bench can pass any cell: charge left on the storage
        nodes keeps the data through a short hold, because at -55 C the
        leakage is too small to discharge the high node in that time.
@@ -205,3 +220,88 @@ bench and the document that cover the case.
        state, which the bench checks rather than assumes; then VDD is
        restored and the row is read. Both data values are run and the
        higher retention voltage is reported.
+
+.. list-table:: Findings of the third review
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R9
+     - Nothing in the plan precharged the replica bitline, so after the
+       first read SE and DONE stayed high and the next cycle never started.
+       With one bit-column precharge device on it, the review's runs at ss
+       found the replica bitline only at 0.71 V (code 4) or 0.60 V (code 7)
+       of 1.08 V when PCHB rises, and the next read's split falls to about
+       30 to 55 mV. When SE falls, the sense amplifier also releases its
+       latched 0 V node onto the bitline, which leaves 34 mV between BL and
+       BLB 200 ps later at ss. Every planned bench judged only a first read
+       from the DC state.
+     - high
+     - The replica bitline has its own precharge, sized for the code-7
+       load. PCHB stays low for a minimum time counted from DONE low, and
+       the controller raises an error flag when DONE does not fall in time.
+       SE is the detector output gated by PCHB. Reset PMOS devices on both
+       latch nodes of the sense amplifier take PCHB as their gate, because
+       devices driven by SE would be on through the whole read and pull the
+       bitlines up through the open isolation gates. Benches and
+       calibration read after a read of the opposite data at the shortest
+       cycle.
+     - Partly built: ``make study-read-path`` reads one extracted bit
+       column twice at the shortest cycle of the bench, the second read of
+       the opposite data, and prints rbl_low_mv and bitline_diff_mv at each
+       PCHB rise (doc/studies/read_path.csv, doc/read_path.md). The
+       replica bitline has three hs_precharge instances in the study, which
+       runs at the typical corner only. Not built yet: the other corners,
+       the precharge sizes and the minimum precharge time (the read path,
+       part 2), the pattern bench that bounds both figures, and the Icarus
+       test of hs_ctrl with DONE stuck high (the Verilog part).
+   * - R10
+     - Calibrating up to 120 mV with the trim lets replica_load_halved
+       escape at ss. Code 0 gives 106 mV, calibration picks code 2 at
+       122 mV, and halving only the replica column's own load leaves
+       81 mV, above the 80 mV limit.
+     - high
+     - The fault halves every load on the replica bitline, trim units
+       included. Calibration aims at 110 mV, and the untracked part of the
+       split is held to at most 30 mV, so the faulted split is at most half
+       the target plus half the untracked part, 55 + 15 = 70 mV. The split
+       with only the column's own load halved is printed as well.
+     - Partly built: ``make study-read-path`` prints the split with every
+       load on the replica bitline halved and with only the replica
+       column's own load halved, at every trim code, at the typical corner
+       only. Not built yet: the other corners (the read path, part 2), and
+       the [[fault]] entry replica_load_halved with the committed trim
+       codes at three corners, which comes with the replica column and
+       calibration.
+   * - R11
+     - The lead is the difference of two gate paths from the WLEN pin, so
+       it moves with the pin's edge. The review's runs gave 26, 40 and
+       18 ps at a 20 ps edge and -35, -35 and -27 ps at a 1 ns edge (tt, ss
+       and ff). 30 ps of lead is worth 6 to 19 mV of split, and in
+       co-simulation the edge is a bench setting.
+     - high
+     - One drawn WLEN buffer, hs_wlen_buffer, drives the replica word line
+       and every row driver, and the write drivers hang on a second branch.
+       Liberty gives WLEN a maximum transition of 100 ps, and every bench
+       states its WLEN edge.
+     - Partly built: ``make study-read-path`` runs at WLEN edges of 20 ps
+       and 100 ps and prints lead_ps, wl_to_se_ps and split_mv at each, at
+       the typical corner only. Not built yet: the other corners (the read
+       path, part 2), the sense bench on the extracted tile at both edges,
+       and Liberty with WLEN's maximum transition of 100 ps (the views
+       part).
+   * - R12
+     - A pattern bench that writes three rows and then reads them expects
+       at each read what DOUT already holds. A read that never loads DOUT,
+       because SE never fires, WE is still high or the gate of SE and not
+       WE is broken, then leaves bit_errors at 0.
+     - medium
+     - Every read expects the complement of what DOUT holds before it, and
+       a missing DONE edge or the error flag counts as an error.
+     - Not built yet: the fault dout_not_loaded, which holds the output
+       latch's load gate low and must fail spec:pattern, planted with the
+       pattern bench.

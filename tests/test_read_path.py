@@ -1,0 +1,332 @@
+"""Column slice, read-path decks and their figures, the study table and the hand split."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from hasp_strap import column, readpath, rowdeck
+from hasp_strap.studies import read_path as study
+
+CASES = Path(__file__).resolve().parent / "cases"
+REPO = Path(__file__).resolve().parents[1]
+TABLE = REPO / "doc" / "studies" / "read_path.csv"
+
+
+def extracted(name="column_slice_tile.spice"):
+    return column.parse((CASES / name).read_text())
+
+
+# column slice
+
+def test_slice_keeps_the_column_and_renames_its_bitline():
+    text, count = column.slice_column(extracted(), 3, [0, 15])
+    assert count == {"devices": 17, "gates": 1}
+    assert "X0a BL3__label1xt0 WL0__label9xt0 xbit_r0_c3_q VSS__label2xt0" in text
+    assert re.search(r"^Rw0 BL BL3__label1xt0 2.5$", text, re.M)
+    assert text.splitlines()[0] == ".subckt hs_column BL BLB " + " ".join(
+        f"WL{w}" for w in range(16)) + " VDD VSS"
+
+
+def test_slice_loads_open_word_lines_with_the_other_columns_gates():
+    text, _ = column.slice_column(extracted(), 3, [0, 15])
+    assert re.search(r"^X101 VSS WL0__label9xt20 VSS VSS ", text, re.M)
+    assert "X102" not in text
+    assert "X103" not in text
+
+
+def test_slice_sends_coupling_to_other_nets_to_vss_and_drops_their_wires():
+    text, _ = column.slice_column(extracted(), 3, [0])
+    assert re.search(r"^Cw1 BL3__label1xt0 VSS 0.5f$", text, re.M)
+    assert "Cw3" not in text
+    assert "Rw40" not in text
+    assert re.search(r"^Cw4 BL3__label1xt5 xbit_r5_c3_q 0.2f$", text, re.M)
+
+
+def test_slice_refuses_a_wire_that_joins_the_column_to_another_net():
+    with pytest.raises(rowdeck.BenchError, match="joins the column"):
+        column.slice_column(extracted("column_slice_joined.spice"), 3, [0])
+
+
+def test_slice_refuses_a_column_outside_the_tile():
+    with pytest.raises(rowdeck.BenchError, match="outside"):
+        column.slice_column(extracted(), 16, [0])
+
+
+def test_slice_refuses_a_column_without_devices():
+    with pytest.raises(rowdeck.BenchError, match="no device of column 9"):
+        column.slice_column(extracted(), 9, [0])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("+ X0 a b c d m\n", "continuation"),
+    ("* no subcircuit\nX0 a b c d m\n", "exactly one complete"),
+    (".subckt t BL0\nX0 a b c m\n.ends t\n", "four nodes"),
+    (".subckt t BL0\nR1 a b\n.ends t\n", "two nodes and a value"),
+    (".subckt t BL0\nL1 a b 1n\n.ends t\n", "unexpected element"),
+    (".subckt t BL0\n.ends t\n", "no port"),
+])
+def test_garbled_extraction_fails(text, message):
+    with pytest.raises(rowdeck.BenchError, match=message):
+        column.parse(text)
+
+
+# replica column
+
+def test_replica_column_hangs_cells_on_the_access_taps():
+    text = column.replica_column(extracted(), 3, 6)
+    assert text.splitlines()[0] == ".subckt hs_replica_column RBL RBLB RWL VDD VSS"
+    cells = [line for line in text.splitlines() if line.startswith("Xreplica")]
+    assert len(cells) == 16
+    assert sum(" RWL " in line for line in cells) == 6
+    assert cells[0].startswith("Xreplica0 rbl__label1xt0 RBLB RWL ")
+    assert cells[15].startswith("Xreplica15 rbl__label1xt15 RBLB RWL ")
+    assert re.search(r"^Rw0 RBL rbl__label1xt0 2.5$", text, re.M)
+    assert re.search(r"^Cw1 rbl__label1xt0 VSS 0.5f$", text, re.M)
+
+
+def test_halved_replica_column_has_eight_cells_and_half_the_wire():
+    text = column.replica_column(extracted(), 3, 6, cells=8, scale=0.5)
+    cells = [line for line in text.splitlines() if line.startswith("Xreplica")]
+    assert len(cells) == 8
+    assert sum(" RWL " in line for line in cells) == 6
+    assert re.search(r"^Rw0 RBL rbl__label1xt0 1.25$", text, re.M)
+    assert re.search(r"^Cw2 rbl__label1xt3 VSS 6.25e-16$", text, re.M)
+
+
+def test_replica_column_needs_a_tap_on_every_row():
+    with pytest.raises(rowdeck.BenchError, match="not on every row"):
+        column.replica_column(extracted("column_slice_missing_row.spice"), 3, 6)
+
+
+@pytest.mark.parametrize("active, cells", [(0, 16), (9, 8), (6, 17)])
+def test_replica_column_refuses_counts_that_do_not_fit(active, cells):
+    with pytest.raises(rowdeck.BenchError, match="do not fit"):
+        column.replica_column(extracted(), 3, active, cells=cells)
+
+
+def test_spread_keeps_both_ends():
+    assert column.spread(16, 7) == [0, 2, 5, 8, 10, 12, 15]
+    assert column.spread(16, 1) == [0]
+    assert column.spread(8, 8) == list(range(8))
+
+
+@pytest.mark.parametrize("text, value", [("2.5", 2.5), ("0.5f", 0.5e-15), ("1.2meg", 1.2e6),
+                                         ("3e-3", 3e-3)])
+def test_values(text, value):
+    assert column.value_of(text) == pytest.approx(value)
+
+
+def test_unreadable_value_fails():
+    with pytest.raises(rowdeck.BenchError):
+        column.value_of("2.5x")
+
+
+# decks
+
+def test_pwl_ramps_over_the_full_edge():
+    assert readpath.pwl([(0, 0), (100, 1.2)], 20) == "pwl(0 0 100.0p 0 125.0p 1.2)"
+
+
+def test_scaled_capacitors_scales_only_the_capacitors_and_renames():
+    text = (REPO / "cells" / "hs_replica_trim.spice").read_text()
+    half = readpath.scaled_capacitors(text, "trim_half", 0.5)
+    assert ".subckt trim_half " in half and ".ends trim_half" in half
+    assert "hs_replica_trim" not in half
+    widths = re.findall(r"^XC\S+ .* w=([\d.]+)u", half, re.M)
+    assert widths and all(float(w) == 0.5 for w in widths)
+    switches = re.findall(r"^XS\S+ .* w=([\d.]+)u", half, re.M)
+    assert switches == re.findall(r"^XS\S+ .* w=([\d.]+)u", text, re.M)
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt pad BL VSS\nXC0 VSS BL VSS VSS sg13_lv_nmos l=1u\n.ends pad\n",
+    ".subckt pad BL VSS\nXC0 VSS BL VSS VSS sg13_lv_nmos w=1u l=1u\n",
+])
+def test_scaled_capacitors_refuses_garbled_schematics(text):
+    with pytest.raises(rowdeck.BenchError):
+        readpath.scaled_capacitors(text, "pad_half", 0.5)
+
+
+def test_header_supply(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vdd=1.08\n")
+    assert readpath.header_supply(header) == 1.08
+    header.write_text(".temp 25\n")
+    with pytest.raises(rowdeck.BenchError, match="no .param vdd"):
+        readpath.header_supply(header)
+
+
+@pytest.mark.parametrize("variant", [readpath.Variant(code=8), readpath.Variant(load="quarter"),
+                                     readpath.Variant(pad_scale=0)])
+def test_variant_limits(variant):
+    with pytest.raises(rowdeck.BenchError):
+        variant.check()
+
+
+def test_deck_sets_code_edges_and_stored_data():
+    cells = {"bitline_pad": "hs_bl_pad", "replica_pad": "hs_bl_pad", "trim": "hs_replica_trim"}
+    text = readpath.deck("header.spice", [], cells, 1.2, readpath.Variant(code=5), 100, 1)
+    assert "VTRIM0 trim0 0 1.2" in text and "VTRIM1 trim1 0 0" in text and "VTRIM2 trim2 0 1.2" in text
+    wlen = re.search(r"^VWLEN wlen 0 pwl\((.*)\)$", text, re.M).group(1).split()
+    times = [float(t.rstrip("p")) for t in wlen[2::2]]
+    assert times[1] - times[0] == pytest.approx(125)
+    assert "+ v(xcolumn.xbit_r0_c3_q)=1.2 v(xcolumn.xbit_r0_c3_qb)=0" in text
+    assert "+ v(xcolumn.xbit_r15_c3_q)=0 v(xcolumn.xbit_r15_c3_qb)=1.2" in text
+    assert not re.search(r"^X\S+ .*\bhs_\w+ .*\bm=", text, re.M)
+
+
+# figures
+
+def raw(**changes):
+    values = {"t_wl": 2.5e-9, "t_rwl": 2.33e-9, "t_det": 2.67e-9, "t_se": 2.8e-9, "t_dout": 3.1e-9,
+              "v_high_se": 1.2, "v_low_se": 1.1, "v_low_before": 1.115, "v_rbl_det": 0.5,
+              "rbl_1": 1.19, "bl_1": 1.197, "blb_1": 1.195, "rbl_2": 1.21, "bl_2": 1.18,
+              "blb_2": 1.19, "rbl_end_1": 1.22, "rbl_end_2": 1.225, "dout_1": 1.2, "dout_2": 0.0}
+    values.update(changes)
+    return values
+
+
+def test_figures_of_a_read():
+    result = readpath.figures(raw(), 1.2, 1)
+    assert result["split_mv"] == pytest.approx(100)
+    assert result["lead_ps"] == pytest.approx(170)
+    assert result["untracked_ps"] == pytest.approx(130)
+    assert result["detector_mv"] == pytest.approx(700)
+    assert result["slew_mv_per_ps"] == pytest.approx(0.3)
+    assert result["rbl_low_mv_1"] == pytest.approx(10)
+    assert result["rbl_low_mv_2"] == pytest.approx(-10)
+    assert result["rbl_kick_mv_1"] == pytest.approx(30)
+    assert result["rbl_kick_mv_2"] == pytest.approx(15)
+
+
+def test_bitline_low_takes_the_lower_bitline_in_either_order():
+    first = readpath.figures(raw(bl_1=1.15, blb_1=1.19), 1.2, 1)
+    second = readpath.figures(raw(bl_1=1.19, blb_1=1.15), 1.2, 1)
+    assert first["bitline_low_mv_1"] == pytest.approx(50) == second["bitline_low_mv_1"]
+    assert first["bitline_diff_mv_1"] == pytest.approx(40) == second["bitline_diff_mv_1"]
+
+
+@pytest.mark.parametrize("changes", [{"dout_1": 0.0}, {"dout_2": 1.2}, {"dout_1": 1.07}])
+def test_a_read_that_leaves_the_wrong_data_fails(changes):
+    with pytest.raises(rowdeck.BenchError, match="left DOUT"):
+        readpath.figures(raw(**changes), 1.2, 1)
+
+
+def test_a_dout_just_inside_the_band_passes():
+    readpath.figures(raw(dout_1=1.09), 1.2, 1)
+
+
+def test_a_split_of_the_wrong_sign_fails():
+    with pytest.raises(rowdeck.BenchError, match="wrong sign"):
+        readpath.figures(raw(v_high_se=1.05), 1.2, 1)
+
+
+def test_detector_threshold_is_the_drop_from_vdd():
+    result = readpath.capacitances({"c_bl_ff": 140, "c_rbl_ff": 150, "v_switch": 0.7}, 1.2)
+    assert result["detector_threshold_mv"] == pytest.approx(500)
+
+
+@pytest.mark.parametrize("values", [{"c_bl_ff": 0.5, "c_rbl_ff": 150, "v_switch": 0.7},
+                                    {"c_bl_ff": 140, "c_rbl_ff": 2500, "v_switch": 0.7},
+                                    {"c_bl_ff": 140, "c_rbl_ff": 150, "v_switch": 1.2},
+                                    {"c_bl_ff": 140, "c_rbl_ff": 150, "v_switch": -0.01}])
+def test_capacitance_or_threshold_out_of_range_fails(values):
+    with pytest.raises(rowdeck.BenchError):
+        readpath.capacitances(values, 1.2)
+
+
+# study table
+
+def test_study_table_round_trip(tmp_path):
+    case = study.Case("typical", 20, 0, "normal")
+    figures = {name: float(k) for k, name in enumerate(study.FIGURES)}
+    path = tmp_path / "table.csv"
+    study.write_table(path, "test", [(case, figures)])
+    rows = study.read_table(path)
+    assert rows[0]["corner"] == "typical" and rows[0]["code"] == "0"
+    assert rows[0][study.FIGURES[-1]] == float(len(study.FIGURES) - 1)
+
+
+@pytest.mark.parametrize("text, message", [
+    (None, "no such file"),
+    ("corner,code\ntypical,0\n", "header"),
+    (",".join(study.KEYS + study.FIGURES) + "\n", "no rows"),
+    (",".join(study.KEYS + study.FIGURES) + "\n" + ",".join(["x"] * 6 + ["1"] * (len(study.FIGURES) - 1)) + "\n", "missing"),
+    (",".join(study.KEYS + study.FIGURES) + "\n" + ",".join(["x"] * 6 + ["1"] * (len(study.FIGURES) - 1) + ["a"]) + "\n",
+     "not a number"),
+])
+def test_garbled_study_table_fails(tmp_path, text, message):
+    path = tmp_path / "table.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ValueError, match=message):
+        study.read_table(path)
+
+
+def test_bench_output_without_a_figure_fails():
+    case = study.Case("typical", 20, 0, "normal")
+    with pytest.raises(RuntimeError, match="no split_mv"):
+        study.parse_figures("lead_ps = 170.0\n", case)
+    with pytest.raises(RuntimeError, match="unreadable"):
+        study.parse_figures("split_mv = ninety\n", case)
+
+
+def test_levers_change_one_thing_at_a_time():
+    todo = study.cases(["typical"], [20.0], [0], ["normal"], levers=True)
+    design = [c for c in todo if c.active == readpath.REPLICA_ACTIVE and c.pad_scale == 1]
+    assert len(design) == 1
+    assert all(c.active == readpath.REPLICA_ACTIVE or c.pad_scale == 1 for c in todo)
+
+
+# hand split
+
+def design_runs():
+    rows = study.read_table(TABLE)
+    chosen = [row for row in rows if row["corner"] == "typical" and row["code"] == "0"
+              and row["load"] == "normal" and row["active"] == str(readpath.REPLICA_ACTIVE)
+              and row["pad_scale"] == "1"]
+    assert {row["wlen_edge_ps"] for row in chosen} == {"20", "100"}
+    return chosen
+
+
+def test_hand_split_matches_the_typical_run_at_code_0():
+    for row in design_runs():
+        hand, simulated, passed = readpath.hand_check(row, readpath.REPLICA_ACTIVE)
+        assert passed, f"hand {hand:.1f} mV against {simulated:.1f} mV at {row['wlen_edge_ps']} ps"
+
+
+def test_hand_split_catches_a_lead_of_the_wrong_sign():
+    for row in design_runs():
+        wrong = dict(row, lead_ps=-row["lead_ps"])
+        assert not readpath.hand_check(wrong, readpath.REPLICA_ACTIVE)[2]
+
+
+def test_hand_split_catches_a_factor_of_two():
+    for row in design_runs():
+        assert not readpath.hand_check(row, 2 * readpath.REPLICA_ACTIVE)[2]
+        assert not readpath.hand_check(dict(row, c_rbl_ff=2 * row["c_rbl_ff"]),
+                                       readpath.REPLICA_ACTIVE)[2]
+
+
+def test_hand_split_limit():
+    row = {"split_mv": 100.0, "detector_mv": 700.0, "c_rbl_ff": 150.0, "c_bl_ff": 150.0,
+           "slew_mv_per_ps": 0.5, "untracked_ps": 100.0, "lead_ps": 100.0}
+    assert readpath.hand_check(dict(row, split_mv=80.0), 7)[2]
+    assert not readpath.hand_check(dict(row, split_mv=79.5), 7)[2]
+    assert readpath.hand_check(dict(row, split_mv=133.2), 7)[2]
+    assert not readpath.hand_check(dict(row, split_mv=133.5), 7)[2]
+
+
+@pytest.mark.parametrize("change", [{"c_bl_ff": None}, {"split_mv": 0.0}, {"slew_mv_per_ps": -0.3}])
+def test_hand_split_refuses_missing_or_unphysical_terms(change):
+    row = {"split_mv": 100.0, "detector_mv": 700.0, "c_rbl_ff": 150.0, "c_bl_ff": 150.0,
+           "slew_mv_per_ps": 0.5, "untracked_ps": 100.0, "lead_ps": 100.0}
+    row.update(change)
+    with pytest.raises(ValueError):
+        readpath.hand_check(row, 7)
+
+
+def test_own_schematics_have_no_multiplier():
+    for path in (REPO / "cells").glob("hs_*.spice"):
+        assert not re.search(r"\bm=", path.read_text()), path.name
