@@ -36,8 +36,8 @@ All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um unless the table sa
 Three choices differ from the plain reading of the plan, and each has a reason.
 
 - The sense amplifier's reset devices take PCHB, not SE, as their gate. While SE is low the isolation gates are open, so a device that pulls a latch node up whenever SE is low also pulls the bitline up through the whole read. PCHB is low only while SE is low, because SE is gated by PCHB, so the reset is on exactly during precharge.
-- The replica cell has QB tied to VDD rather than Q tied to VSS. With Q wired to VSS the pull-down would leave the current path, and the replica cell would draw the current of the access device alone, about 1.5 times a bitcell's.
-- The trim switches are PMOS, driven through an inverter from TRIM. An NMOS switch would charge its capacitor only to VDD less a threshold, so the unit would join the replica bitline only after RBL had fallen by about 0.4 V, close to where the detector trips.
+- The replica cell has QB tied to VDD rather than Q tied to VSS. With Q wired to VSS the pull-down would leave the current path, and the replica cell would draw the current of the access device alone. The design review's runs put that at 82 uA against a bitcell's 54 uA at the typical corner.
+- The trim switches are PMOS, driven through an inverter from TRIM. An NMOS switch would charge its capacitor only to VDD less a threshold, so the unit would join the replica bitline only after RBL had fallen by a threshold voltage, which is most of the way to where the detector trips.
 
 ## The bench
 
@@ -110,7 +110,7 @@ At a WLEN edge of 100 ps:
 | 6 | 147.3 | 8.2 | 84.5 | 143.1 | 21.6 | 434.4 | 708.1 | 14.3 |
 | 7 | 155.3 | 8.0 | 89.8 | 151.2 | 24.4 | 456.0 | 728.4 | 18.5 |
 
-The untracked part is twice the split with every load halved, less the split. The lead is 170.0 ps at a 20 ps edge and 169.9 ps at 100 ps, at every code, because WLI is the one net that both paths start from. Where each PCHB ramp starts, BL and BLB lie within 0.95 mV of each other and within 14.7 mV of VDD at every code and edge, and RBL within 18.6 mV of VDD. RBL is furthest down at code 7, where the three replica precharge devices have the most load to restore. The PCHB ramp then lifts RBL by 25 to 39 mV through the gate overlap of those devices, most at code 0, where RBL carries the least load, so the next read starts with RBL above VDD.
+The untracked part is twice the split with every load halved, less the split. The lead is 170.0 ps at a 20 ps edge and 169.9 ps at 100 ps, at every code, because WLI is the one net that both paths start from. Where each PCHB ramp starts, BL and BLB lie within 0.95 mV of each other and within 14.7 mV of VDD at every code and edge, and RBL within 18.6 mV of VDD. RBL is furthest down at code 7, where the three replica precharge devices have the most load to restore. With the design's load the PCHB ramp then lifts RBL by 25 to 39 mV through the gate overlap of those devices, most at code 0, where RBL carries the least load, so the next read starts with RBL above VDD.
 
 ### Against the Split budget
 
