@@ -11,6 +11,7 @@ wires are left out."""
 import re
 from dataclasses import dataclass, field
 
+from hasp_strap import netlist
 from hasp_strap.rowdeck import BITS, WORDS, BenchError
 
 GLOBAL = re.compile(r"(VDD|VSS|WL\d+)(__.*)?$")
@@ -67,15 +68,10 @@ def parse(text):
                 (words[0], words[1], words[2], words[3]))
         else:
             raise BenchError(f"line {number}: unexpected element {words[0]}")
-    missing = [port for port in tile_ports() if port not in result.ports]
+    missing = [port for port in netlist.tile_ports(BITS, WORDS) if port not in result.ports]
     if missing:
         raise BenchError(f"the extracted tile has no port {', '.join(missing[:3])}")
     return result
-
-
-def tile_ports():
-    return ([f"WL{w}" for w in range(WORDS)] + [f"BL{b}" for b in range(BITS)]
-            + [f"BLB{b}" for b in range(BITS)] + ["VDD", "VSS"])
 
 
 def column_ports():

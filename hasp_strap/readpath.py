@@ -47,32 +47,29 @@ OTHER_SPLIT_V = 0.1
 DOUT_SETTLED = 0.1
 
 
-@dataclass(frozen=True)
-class Timing:
-    """Edges of the two cycles, in ps; each value is the time at which a ramp starts."""
-    wlen_edge_ps: float
+# The address moves to row B this long after the first PCHB fall
+ADDRESS_AFTER_PS = 100
 
-    def ramp(self, edge):
-        return edge / 0.8
 
-    def cycle_start(self, number):
-        period = SETUP_PS + WIDTH_PS + PCHB_AFTER_PS + PRECHARGE_PS
-        return START_PS + number * period
+def cycle_start(number):
+    """Time of the PCHB rise that starts cycle number, in ps; cycle 2 is the rise after read 2."""
+    return START_PS + number * (SETUP_PS + WIDTH_PS + PCHB_AFTER_PS + PRECHARGE_PS)
 
-    def pchb_rises(self):
-        return [self.cycle_start(n) for n in range(3)]
 
-    def wlen_rise(self, number):
-        return self.cycle_start(number) + SETUP_PS
+def wlen_rise(number):
+    return cycle_start(number) + SETUP_PS
 
-    def wlen_fall(self, number):
-        return self.wlen_rise(number) + WIDTH_PS
 
-    def pchb_fall(self, number):
-        return self.wlen_fall(number) + PCHB_AFTER_PS
+def wlen_fall(number):
+    return wlen_rise(number) + WIDTH_PS
 
-    def end(self):
-        return self.cycle_start(2) + TAIL_PS
+
+def pchb_fall(number):
+    return wlen_fall(number) + PCHB_AFTER_PS
+
+
+def end():
+    return cycle_start(2) + TAIL_PS
 
 
 def pwl(levels, edge_ps):
@@ -227,7 +224,6 @@ def deck(header, includes, cells, vdd, variant, wlen_edge_ps, data):
     variant.check()
     if data not in (0, 1):
         raise rowdeck.BenchError(f"data {data} is not 0 or 1")
-    timing = Timing(wlen_edge_ps)
     row_a, row_b = ROWS
     lines = [title(variant, f"WLEN edge {wlen_edge_ps:g} ps and the other sources' {EDGE_PS} ps, "
                             "10 to 90%"), f".include {header}", *includes]
@@ -236,14 +232,14 @@ def deck(header, includes, cells, vdd, variant, wlen_edge_ps, data):
     # controller
     pchb = [(0, 0)]
     for number in range(2):
-        pchb += [(timing.cycle_start(number), vdd), (timing.pchb_fall(number), 0)]
-    pchb.append((timing.cycle_start(2), vdd))
+        pchb += [(cycle_start(number), vdd), (pchb_fall(number), 0)]
+    pchb.append((cycle_start(2), vdd))
     wlen = [(0, 0)]
     for number in range(2):
-        wlen += [(timing.wlen_rise(number), vdd), (timing.wlen_fall(number), 0)]
+        wlen += [(wlen_rise(number), vdd), (wlen_fall(number), 0)]
     lines.append(f"VPCHB pchb 0 {pwl(pchb, EDGE_PS)}")
     lines.append(f"VWLEN wlen 0 {pwl(wlen, wlen_edge_ps)}")
-    switch = timing.pchb_fall(0) + 100
+    switch = pchb_fall(0) + ADDRESS_AFTER_PS
     for kind, position in (("pa", 0), ("pb", 1)):
         for line in range(4):
             level_a = vdd if address(row_a)[position] == line else 0
@@ -262,9 +258,9 @@ def deck(header, includes, cells, vdd, variant, wlen_edge_ps, data):
     lines.append(f"+ v(xlatch.o)={(1 - data) * vdd} v(xlatch.ob)={data * vdd}")
 
     lines += [".control", "set num_threads=1", "option klu",
-              f"tran {STEP_PS}p {timing.end():.0f}p",
+              f"tran {STEP_PS}p {end():.0f}p",
               f"let half = {vdd / 2:.6g}"]
-    lines += measures(timing, row_b, data)
+    lines += measures(row_b, data)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -303,7 +299,7 @@ def capacitance_deck(header, includes, cells, vdd, variant):
     return "\n".join(lines) + "\n"
 
 
-def measures(timing, row_b, data):
+def measures(row_b, data):
     """Control lines that print the raw values of the second read and of each PCHB rise."""
     low, high = ("bl", "blb") if data else ("blb", "bl")
     out = "fall" if data else "rise"
@@ -321,14 +317,15 @@ def measures(timing, row_b, data):
         "print t_wl t_rwl t_det t_se t_dout v_high_se v_low_se v_low_before v_rbl_det",
     ]
     # Precharge is judged where the PCHB ramp starts. The ramp then couples RBL upwards.
-    for number, rise in enumerate(timing.pchb_rises()[1:], start=1):
-        at, end = f"{rise:.1f}p", f"{rise + EDGE_PS / 0.8:.1f}p"
+    for number in (1, 2):
+        rise = cycle_start(number)
+        at, ramp_end = f"{rise:.1f}p", f"{rise + EDGE_PS / 0.8:.1f}p"
         lines += [f"meas tran rbl_{number} find v(rbl) at={at}",
                   f"meas tran bl_{number} find v(bl) at={at}",
                   f"meas tran blb_{number} find v(blb) at={at}",
-                  f"meas tran rbl_end_{number} find v(rbl) at={end}",
+                  f"meas tran rbl_end_{number} find v(rbl) at={ramp_end}",
                   f"print rbl_{number} bl_{number} blb_{number} rbl_end_{number}"]
-    for number, at in ((1, timing.wlen_rise(1)), (2, timing.end())):
+    for number, at in ((1, wlen_rise(1)), (2, end())):
         lines += [f"meas tran dout_{number} find v(dout) at={at:.1f}p", f"print dout_{number}"]
     return lines
 
