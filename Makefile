@@ -110,11 +110,12 @@ study-hold-settle: $(EXTRACTED) python
 		--out build/study/hold_settle --table doc/studies/hold_settle.csv --jobs $(JOBS)
 
 # Read path at schematic level on the extracted bit column
-READ_PATH_CORNERS ?= typical
+READ_PATH_CORNERS ?= tt,ss,ff,sf,fs
 
 study-read-path: $(EXTRACTED) python
 	$(PYTHON) -m hasp_strap.studies.read_path --netlist $(EXTRACTED) --out build/study/read_path \
-		--table doc/studies/read_path.csv --corners $(READ_PATH_CORNERS) --levers --jobs $(JOBS)
+		--table doc/studies/read_path.csv --budget doc/studies/read_path_budget.csv \
+		--corners $(READ_PATH_CORNERS) --levers --jobs $(JOBS)
 
 # Strap span study
 SPANS := 4 8 16

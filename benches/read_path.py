@@ -21,6 +21,8 @@ def main(argv=None):
                         help="replica cells on the replica word line")
     parser.add_argument("--pad-scale", type=float, default=1.0,
                         help="factor on the padding of every bitline, for the lever study")
+    parser.add_argument("--no-write", dest="write", action="store_false",
+                        help="leave out the write after the two reads")
     args = parser.parse_args(argv)
     variant = readpath.Variant(args.code, args.load, args.active, args.pad_scale)
     try:
@@ -28,9 +30,11 @@ def main(argv=None):
         vdd = readpath.header_supply(header)
         extracted = column.parse(Path(cells).read_text())
         includes, names = readpath.load_netlists(extracted, variant, folder)
-        text = readpath.deck(header, includes, names, vdd, variant, args.wlen_edge, args.data)
+        text = readpath.deck(header, includes, names, vdd, variant, args.wlen_edge, args.data,
+                             args.write)
         output = rowdeck.run(text, folder, "read_path")
-        results = readpath.figures(rowdeck.printed(output, readpath.RAW), vdd, args.data)
+        results = readpath.figures(rowdeck.printed(output, readpath.raw_names(args.write)), vdd,
+                                   args.data, args.write)
         text = readpath.capacitance_deck(header, includes, names, vdd, variant)
         output = rowdeck.run(text, folder, "capacitance")
         results.update(readpath.capacitances(rowdeck.printed(output, readpath.CAPACITANCE_RAW), vdd))

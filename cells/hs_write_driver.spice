@@ -6,12 +6,12 @@ XDBN DB D VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XDBP DB D VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * BL stack
-XBLW BL WLEN BLM VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XBLE BLM WE BLD VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XBLD BLD DB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XBLW BL WLEN BLM VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XBLE BLM WE BLD VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XBLD BLD DB VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 
 * BLB stack
-XBBW BLB WLEN BBM VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XBBE BBM WE BBD VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XBBD BBD D VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XBBW BLB WLEN BBM VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XBBE BBM WE BBD VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XBBD BBD D VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 .ends hs_write_driver

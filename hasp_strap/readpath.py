@@ -1,10 +1,12 @@
 """Read-path decks: one extracted bit column with the periphery schematics and the replica path.
 
-A deck reads row A of the column and then row B, which holds the opposite data, at the shortest
-cycle, and the figures come from the second read. The bench sources stand in for the controller,
-with fixed times. The replica bitline is the column's extracted BL wire with hs_replica cells
-where the bitcells' access devices sat, so it carries the same wire as a bit column."""
+A deck reads row A of the column, reads row B, which holds the opposite data, and writes row B
+back, each at the shortest cycle that the controller allows. The read figures come from the
+second read. An event-driven bench controller stands in for hs_ctrl and times each cycle from
+DONE. The replica bitline is the column's extracted BL wire with hs_replica cells where the
+bitcells' access devices sat, so it carries the same wire as a bit column."""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,11 +33,35 @@ WLEN_EDGES_PS = (20, 100)
 EDGE_PS = 50
 START_PS = 300
 SETUP_PS = 150
-WIDTH_PS = 900
-PCHB_AFTER_PS = 50
-PRECHARGE_PS = 700
+ADDRESS_AFTER_PS = 100
 TAIL_PS = 100
 STEP_PS = 1
+
+# Hold the time step to this, because a longer step that lands just before a delayed
+# XSPICE event has collapsed the step to 1e-24 s at the slow corner.
+MAX_STEP_PS = 5
+
+# ngspice lowers trtol to 1 when XSPICE devices are present; keep the analog default instead,
+# because the controller's events are breakpoints of their own
+XSPICE_TRTOL = 7
+
+# The bench drops WLEN this long after DONE rises, sooner than the clock-to-output of the kit's
+# flip-flops at any corner, so that the write pulse is the shortest a controller could give.
+RESPONSE_PS = 100
+
+# Controller clock and the minimum precharge time, counted from DONE low
+CLOCK_PS = 1500
+PRECHARGE_CYCLES = 1
+
+# PCHB falls one clock after WLEN, because SE falls with PCHB and the output latch needs SE
+# high until it has taken the sense amplifier's result
+PCHB_AFTER_PS = CLOCK_PS
+
+# A run that has not reached the idle fourth cycle by then has lost a DONE edge
+STOP_PS = 30000
+
+# Bitlines and the replica bitline count as precharged within this of VDD
+PRECHARGED_V = 0.05
 
 # The bitline slew is taken over this window before SE
 SLEW_WINDOW_PS = 50
@@ -43,47 +69,16 @@ SLEW_WINDOW_PS = 50
 # Other sense amplifiers on SE see this input difference, so that they resolve at once
 OTHER_SPLIT_V = 0.1
 
-# Each read must leave DOUT within this fraction of the supply of its data
+# Each read must leave DOUT, and the write the cell, within this fraction of the supply of its data
 DOUT_SETTLED = 0.1
 
 
-# The address moves to row B this long after the first PCHB fall
-ADDRESS_AFTER_PS = 100
+def precharge_ps():
+    return PRECHARGE_CYCLES * CLOCK_PS
 
 
-def cycle_start(number):
-    """Time of the PCHB rise that starts cycle number, in ps; cycle 2 is the rise after read 2."""
-    return START_PS + number * (SETUP_PS + WIDTH_PS + PCHB_AFTER_PS + PRECHARGE_PS)
-
-
-def wlen_rise(number):
-    return cycle_start(number) + SETUP_PS
-
-
-def wlen_fall(number):
-    return wlen_rise(number) + WIDTH_PS
-
-
-def pchb_fall(number):
-    return wlen_fall(number) + PCHB_AFTER_PS
-
-
-def end():
-    return cycle_start(2) + TAIL_PS
-
-
-def pwl(levels, edge_ps):
-    """PWL text from (time in ps, level) steps; each step ramps over the edge's full ramp."""
-    ramp = edge_ps / 0.8
-    points = [f"0 {levels[0][1]}"]
-    for time, level in levels[1:]:
-        points.append(f"{time:.1f}p {previous(points)}")
-        points.append(f"{time + ramp:.1f}p {level}")
-    return "pwl(" + " ".join(points) + ")"
-
-
-def previous(points):
-    return points[-1].split()[1]
+def ramp_ps(edge_ps):
+    return edge_ps / 0.8
 
 
 def header_supply(header):
@@ -207,8 +202,8 @@ def circuit_lines(cells):
 
 
 def static_lines(vdd, code):
-    lines = ["VDD vdd 0 {vdd}", "VSS vss 0 0", "VWE we 0 0", "VD d 0 0",
-             f"VBLX blx 0 {vdd}", f"VBLBX blbx 0 {vdd - OTHER_SPLIT_V:.4f}"]
+    lines = ["VDD vdd 0 {vdd}", "VSS vss 0 0", f"VBLX blx 0 {vdd}",
+             f"VBLBX blbx 0 {vdd - OTHER_SPLIT_V:.4f}"]
     for bit in range(3):
         lines.append(f"VTRIM{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}")
     return lines
@@ -219,33 +214,107 @@ def title(variant, what):
             f"load {variant.load}, {variant.active} active replica cells, padding x{variant.pad_scale:g}")
 
 
-def deck(header, includes, cells, vdd, variant, wlen_edge_ps, data):
-    """Two reads of the column: row A holds `data`, row B its opposite."""
+def controller_lines(vdd, wlen_edge_ps, write=True):
+    """An event-driven controller in XSPICE logic: read row A, read row B, write row B, then idle.
+
+    A cycle raises PCHB, then WLEN after the setup time. WLEN falls RESPONSE_PS after DONE rises
+    and PCHB PCHB_AFTER_PS after that. The next cycle starts the minimum precharge time after
+    DONE falls. WE is high from the start of the write until DONE falls. The last cycle raises
+    PCHB only, and the run stops TAIL_PS later. Without the write the third cycle is the idle one."""
+    idle = "c4" if write else "c3"
+    half = vdd / 2
+    first = START_PS
+    models = [
+        f".model ctl_adc adc_bridge in_low={half:.6g} in_high={half:.6g} rise_delay=1p fall_delay=1p",
+        f".model ctl_dac dac_bridge out_low=0 out_high={vdd} out_undef=0 "
+        f"t_rise={ramp_ps(EDGE_PS):.1f}p t_fall={ramp_ps(EDGE_PS):.1f}p",
+        f".model ctl_dac_wlen dac_bridge out_low=0 out_high={vdd} out_undef=0 "
+        f"t_rise={ramp_ps(wlen_edge_ps):.1f}p t_fall={ramp_ps(wlen_edge_ps):.1f}p",
+        ".model ctl_high d_pullup load=0",
+        ".model ctl_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p ic=0",
+        ".model ctl_or d_or rise_delay=1p fall_delay=1p",
+        ".model ctl_and d_and rise_delay=1p fall_delay=1p",
+        ".model ctl_not d_inverter rise_delay=1p fall_delay=1p"]
+    delays = {"precharge": (precharge_ps(), 1), "setup": (SETUP_PS, 1),
+              "response": (RESPONSE_PS, RESPONSE_PS),
+              "pchb_after": (PCHB_AFTER_PS, 1),
+              "address": (ADDRESS_AFTER_PS, 1), "tail": (TAIL_PS, 1)}
+    for name, (rise, fall) in delays.items():
+        models.append(f".model ctl_{name} d_buffer rise_delay={rise}p fall_delay={fall}p")
+
+    lines = ["* bench controller", *models,
+             f"VKICK kick 0 pwl(0 0 {first}p 0 {first + 1}p {vdd} {first + 100}p {vdd} {first + 101}p 0)",
+             "Ainputs [kick done] [kick_d done_d] ctl_adc",
+             "Ahigh one ctl_high",
+             "Adone_low done_d done_n ctl_not"]
+
+    # cycle count
+    lines += ["Acount1 one start NULL NULL c1 c1n ctl_flop",
+              "Acount2 c1 start NULL NULL c2 c2n ctl_flop",
+              "Acount3 c2 start NULL NULL c3 c3n ctl_flop",
+              "Acount4 c3 start NULL NULL c4 c4n ctl_flop"]
+
+    # next start after the minimum precharge time
+    lines += ["Arestart_clear [p c1n] restart_clear ctl_or",
+              "Arestart one done_n NULL restart_clear restart NULL ctl_flop",
+              "Arestart_wait restart restart_due ctl_precharge",
+              "Astart [kick_d restart_due] start ctl_or"]
+
+    # PCHB and WLEN
+    lines += ["Awlen_low w w_n ctl_not",
+              "Awlen_fell_clear [restart c1n] wlen_fell_clear ctl_or",
+              "Awlen_fell one w_n NULL wlen_fell_clear wlen_fell NULL ctl_flop",
+              "Apchb_end wlen_fell pchb_end ctl_pchb_after",
+              "Apchb one start NULL pchb_end p p_n ctl_flop",
+              "Awlen_due p wlen_due ctl_setup",
+              "Awlen_end done_d wlen_end ctl_response",
+              f"Awlen {idle}n wlen_due NULL wlen_end w NULL ctl_flop"]
+
+    # WE in the third cycle until DONE falls
+    if write:
+        lines += ["Awrite_next [c2 c3n] write_next ctl_and",
+                  "Awrite_end_due done_n write_end_clock ctl_response",
+                  "Awrite_end we_d write_end_clock NULL c1n write_end NULL ctl_flop",
+                  "Awe write_next start NULL write_end we_d NULL ctl_flop",
+                  "Aout_we [we_d] [we] ctl_dac"]
+    else:
+        lines.append("VWE we 0 0")
+
+    # address moves to row B after the first PCHB fall
+    lines += ["Aaddress_due p_n address_due ctl_address",
+              "Aselect one address_due NULL c1n row_b row_a ctl_flop",
+              f"Afinish {idle} finish_d ctl_tail"]
+
+    # outputs
+    lines += ["Aout_pchb [p] [pchb] ctl_dac",
+              "Aout_finished [finish_d] [finished] ctl_dac", "Aout_wlen [w] [wlen] ctl_dac_wlen"]
+    row_a, row_b = ROWS
+    for kind, position in (("pa", 0), ("pb", 1)):
+        for line in range(4):
+            on_a = address(row_a)[position] == line
+            on_b = address(row_b)[position] == line
+            node = f"{kind}{line}"
+            if on_a == on_b:
+                lines.append(f"V{node.upper()} {node} 0 {vdd if on_a else 0}")
+            else:
+                lines.append(f"Aout_{node} [{'row_b' if on_b else 'row_a'}] [{node}] ctl_dac")
+    return lines
+
+
+def deck(header, includes, cells, vdd, variant, wlen_edge_ps, data, write=True):
+    """Read row A, which holds `data`, read row B, which holds its opposite, then write `data`
+    into row B, each at the shortest cycle the controller allows."""
     variant.check()
     if data not in (0, 1):
         raise rowdeck.BenchError(f"data {data} is not 0 or 1")
-    row_a, row_b = ROWS
+    if not 0 < wlen_edge_ps <= 1000:
+        raise rowdeck.BenchError(f"WLEN edge {wlen_edge_ps} ps is outside 0 to 1000 ps")
+    row_b = ROWS[1]
     lines = [title(variant, f"WLEN edge {wlen_edge_ps:g} ps and the other sources' {EDGE_PS} ps, "
                             "10 to 90%"), f".include {header}", *includes]
     lines += static_lines(vdd, variant.code)
-
-    # controller
-    pchb = [(0, 0)]
-    for number in range(2):
-        pchb += [(cycle_start(number), vdd), (pchb_fall(number), 0)]
-    pchb.append((cycle_start(2), vdd))
-    wlen = [(0, 0)]
-    for number in range(2):
-        wlen += [(wlen_rise(number), vdd), (wlen_fall(number), 0)]
-    lines.append(f"VPCHB pchb 0 {pwl(pchb, EDGE_PS)}")
-    lines.append(f"VWLEN wlen 0 {pwl(wlen, wlen_edge_ps)}")
-    switch = pchb_fall(0) + ADDRESS_AFTER_PS
-    for kind, position in (("pa", 0), ("pb", 1)):
-        for line in range(4):
-            level_a = vdd if address(row_a)[position] == line else 0
-            level_b = vdd if address(row_b)[position] == line else 0
-            lines.append(f"V{kind.upper()}{line} {kind}{line} 0 "
-                         f"{pwl([(0, level_a), (switch, level_b)], EDGE_PS)}")
+    lines.append(f"VD d 0 {data * vdd}")
+    lines += controller_lines(vdd, wlen_edge_ps, write)
     lines += circuit_lines(cells)
 
     # stored data
@@ -257,10 +326,11 @@ def deck(header, includes, cells, vdd, variant, wlen_edge_ps, data):
         lines.append(f"+ v({cell}_q)={q} v({cell}_qb)={qb}")
     lines.append(f"+ v(xlatch.o)={(1 - data) * vdd} v(xlatch.ob)={data * vdd}")
 
-    lines += [".control", "set num_threads=1", "option klu",
-              f"tran {STEP_PS}p {end():.0f}p",
-              f"let half = {vdd / 2:.6g}"]
-    lines += measures(row_b, data)
+    lines += [".control", "set num_threads=1", "option klu", f"option xtrtol={XSPICE_TRTOL}",
+              f"let half = {vdd / 2:.6g}",
+              f"stop when v(finished) > {vdd / 2:.6g}",
+              f"tran {STEP_PS}p {STOP_PS}p 0 {MAX_STEP_PS}p"]
+    lines += measures(row_b, data, vdd, write)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -281,7 +351,7 @@ def capacitance_deck(header, includes, cells, vdd, variant):
     variant.check()
     lines = [title(variant, "bitline capacitances"), f".include {header}", *includes]
     lines += static_lines(vdd, variant.code)
-    lines += ["VPCHB pchb 0 {vdd}", "VWLEN wlen 0 0"]
+    lines += ["VPCHB pchb 0 {vdd}", "VWLEN wlen 0 0", "VWE we 0 0", "VD d 0 0"]
     for kind in ("pa", "pb"):
         for line in range(4):
             lines.append(f"V{kind.upper()}{line} {kind}{line} 0 0")
@@ -299,11 +369,13 @@ def capacitance_deck(header, includes, cells, vdd, variant):
     return "\n".join(lines) + "\n"
 
 
-def measures(row_b, data):
-    """Control lines that print the raw values of the second read and of each PCHB rise."""
+def measures(row_b, data, vdd, write=True):
+    """Control lines that print the raw values of the second read, the write and each PCHB rise."""
     low, high = ("bl", "blb") if data else ("blb", "bl")
     out = "fall" if data else "rise"
+    cell = f"xcolumn.xbit_r{row_b}_c{COLUMN}"
     lines = [
+        f"meas tran t_finished when v(finished)=$&half rise=1",
         f"meas tran t_wl when v(wl{row_b})=$&half rise=1",
         "meas tran t_rwl when v(wli)=$&half rise=2",
         "meas tran t_det when v(xdetect.det)=$&half rise=2",
@@ -314,34 +386,66 @@ def measures(row_b, data):
         f"let t_before = t_se - {SLEW_WINDOW_PS}e-12",
         f"meas tran v_low_before find v({low}) at=$&t_before",
         "meas tran v_rbl_det find v(rbl) at=t_det",
-        "print t_wl t_rwl t_det t_se t_dout v_high_se v_low_se v_low_before v_rbl_det",
+        "print t_finished t_wl t_rwl t_det t_se t_dout v_high_se v_low_se v_low_before v_rbl_det"]
+    for number in cycles(write):
+        lines += [f"meas tran t_rise_{number} when v(pchb)={0.01 * vdd:.6g} rise={number + 1}",
+                  f"let t_ramp_{number} = t_rise_{number} + {ramp_ps(EDGE_PS):.1f}e-12",
+                  f"meas tran rbl_{number} find v(rbl) at=t_rise_{number}",
+                  f"meas tran bl_{number} find v(bl) at=t_rise_{number}",
+                  f"meas tran blb_{number} find v(blb) at=t_rise_{number}",
+                  f"meas tran rbl_end_{number} find v(rbl) at=$&t_ramp_{number}",
+                  f"meas tran dout_{number} find v(dout) at=t_rise_{number}",
+                  f"print t_rise_{number} rbl_{number} bl_{number} blb_{number} rbl_end_{number} "
+                  f"dout_{number}"]
+    if not write:
+        return lines
+
+    # write of row B
+    lines += [
+        "meas tran t_wlen_rise when v(wlen)=$&half rise=3",
+        "meas tran t_wlen_fall when v(wlen)=$&half fall=3",
+        f"let cell_difference = v({cell}_q) - v({cell}_qb)",
+        "meas tran t_flip when cell_difference=0 cross=1",
+        "meas tran t_pchb_fall when v(pchb)=$&half fall=3",
+        "meas tran t_done_fall when v(done)=$&half fall=3",
     ]
-    # Precharge is judged where the PCHB ramp starts. The ramp then couples RBL upwards.
-    for number in (1, 2):
-        rise = cycle_start(number)
-        at, ramp_end = f"{rise:.1f}p", f"{rise + EDGE_PS / 0.8:.1f}p"
-        lines += [f"meas tran rbl_{number} find v(rbl) at={at}",
-                  f"meas tran bl_{number} find v(bl) at={at}",
-                  f"meas tran blb_{number} find v(blb) at={at}",
-                  f"meas tran rbl_end_{number} find v(rbl) at={ramp_end}",
-                  f"print rbl_{number} bl_{number} blb_{number} rbl_end_{number}"]
-    for number, at in ((1, wlen_rise(1)), (2, end())):
-        lines += [f"meas tran dout_{number} find v(dout) at={at:.1f}p", f"print dout_{number}"]
+    for node in ("bl", "blb", "rbl"):
+        lines.append(f"meas tran t_back_{node} when v({node})={vdd - PRECHARGED_V:.6g} rise=last")
+    lines.append("print t_wlen_rise t_wlen_fall t_flip t_pchb_fall t_done_fall "
+                 "t_back_bl t_back_blb t_back_rbl")
+
+    lines += [f"meas tran q_written find v({cell}_q) at=t_rise_3", "print q_written"]
     return lines
 
 
-RAW = (["t_wl", "t_rwl", "t_det", "t_se", "t_dout", "v_high_se", "v_low_se", "v_low_before",
-        "v_rbl_det"] + [f"{node}_{n}" for n in (1, 2) for node in ("rbl", "bl", "blb", "rbl_end")]
-       + ["dout_1", "dout_2"])
+def cycles(write):
+    """Cycles after which a PCHB rise is judged: both reads, and the write when there is one."""
+    return (1, 2, 3) if write else (1, 2)
 
 
-def figures(values, vdd, data):
-    """Figures of the second read and of the two PCHB rises after the first read."""
-    for number, expected in ((1, data), (2, 1 - data)):
+READ_RAW = ["t_finished", "t_wl", "t_rwl", "t_det", "t_se", "t_dout", "v_high_se", "v_low_se",
+            "v_low_before", "v_rbl_det"]
+WRITE_RAW = ["t_wlen_rise", "t_wlen_fall", "t_flip", "t_pchb_fall", "t_done_fall", "t_back_bl",
+             "t_back_blb", "t_back_rbl", "q_written"]
+WRITE_FIGURES = ["write_pulse_ps", "write_done_ps", "precharge_ps", "precharge_after_done_ps"]
+
+
+def raw_names(write=True):
+    names = READ_RAW + [f"{node}_{number}" for number in cycles(write)
+                        for node in ("t_rise", "rbl", "bl", "blb", "rbl_end", "dout")]
+    return names + (WRITE_RAW if write else [])
+
+
+def figures(values, vdd, data, write=True):
+    """Figures of the second read, of the write and of the PCHB rise after each cycle.
+
+    Without the write, its figures and those of the third PCHB rise are NaN."""
+    for number in cycles(write):
+        expected = data if number == 1 else 1 - data
         level = values[f"dout_{number}"]
         if abs(level - expected * vdd) > DOUT_SETTLED * vdd:
-            raise rowdeck.BenchError(f"read {number} left DOUT at {level:.3f} V, "
-                                     f"not at its data {expected}")
+            what = "the write" if number == 3 else f"read {number}"
+            raise rowdeck.BenchError(f"{what} left DOUT at {level:.3f} V, not at {expected}")
     result = {
         "split_mv": 1e3 * (values["v_high_se"] - values["v_low_se"]),
         "wl_to_se_ps": 1e12 * (values["t_se"] - values["t_wl"]),
@@ -350,16 +454,47 @@ def figures(values, vdd, data):
         "untracked_ps": 1e12 * (values["t_se"] - values["t_det"]),
         "detector_mv": 1e3 * (vdd - values["v_rbl_det"]),
         "slew_mv_per_ps": 1e3 * (values["v_low_before"] - values["v_low_se"]) / SLEW_WINDOW_PS,
+        "cycle_ps": 1e12 * (values["t_rise_2"] - values["t_rise_1"]),
     }
-    for number in (1, 2):
+    if result["split_mv"] <= 0:
+        raise rowdeck.BenchError(f"the split at SE is {result['split_mv']:.1f} mV, "
+                                 "of the wrong sign")
+    result.update(write_figures(values, vdd, data) if write
+                  else {name: math.nan for name in WRITE_FIGURES})
+    for number in (1, 2, 3):
+        if number not in cycles(write):
+            for name in PCHB_FIGURES:
+                result[f"{name}_{number}"] = math.nan
+            continue
         bl, blb = values[f"bl_{number}"], values[f"blb_{number}"]
         result[f"rbl_low_mv_{number}"] = 1e3 * (vdd - values[f"rbl_{number}"])
         result[f"rbl_kick_mv_{number}"] = 1e3 * (values[f"rbl_end_{number}"] - values[f"rbl_{number}"])
         result[f"bitline_diff_mv_{number}"] = 1e3 * abs(bl - blb)
         result[f"bitline_low_mv_{number}"] = 1e3 * (vdd - min(bl, blb))
-    if result["split_mv"] <= 0:
-        raise rowdeck.BenchError(f"the split at SE is {result['split_mv']:.1f} mV, "
-                                 "of the wrong sign")
+    return result
+
+
+PCHB_FIGURES = ["rbl_low_mv", "rbl_kick_mv", "bitline_diff_mv", "bitline_low_mv"]
+
+
+def write_figures(values, vdd, data):
+    """The write pulse, when the cell flipped, and the precharge after the write.
+
+    The precharge ends when the last of BL, BLB and RBL rises through VDD less PRECHARGED_V."""
+    if abs(values["q_written"] - data * vdd) > DOUT_SETTLED * vdd:
+        raise rowdeck.BenchError(f"the write left row {ROWS[1]} at Q = {values['q_written']:.3f} V, "
+                                 f"not at {data}")
+    back = max(values[f"t_back_{node}"] for node in ("bl", "blb", "rbl"))
+    result = {
+        "write_pulse_ps": 1e12 * (values["t_wlen_fall"] - values["t_wlen_rise"]),
+        "write_done_ps": 1e12 * (values["t_flip"] - values["t_wlen_rise"]),
+        "precharge_ps": 1e12 * (back - values["t_pchb_fall"]),
+        "precharge_after_done_ps": 1e12 * (back - values["t_done_fall"]),
+    }
+    if result["write_done_ps"] <= 0:
+        raise rowdeck.BenchError(f"row {ROWS[1]} flipped before the write's WLEN rose")
+    if result["precharge_ps"] <= 0:
+        raise rowdeck.BenchError("the bitlines were back at VDD before PCHB fell after the write")
     return result
 
 

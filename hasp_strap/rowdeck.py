@@ -37,11 +37,18 @@ def kit_root():
     return root
 
 
+# Skewed processes at the nominal supply and temperature, for studies beyond the specification's corners
+SKEWED = [{"name": "sf", "process": "sf", "vdd": 1.20, "temp": 25},
+          {"name": "fs", "process": "fs", "vdd": 1.20, "temp": 25}]
+
+
 def corner_settings(name, limits=LIMITS):
-    """The [[corner]] table of the specification named name or by its process."""
+    """The [[corner]] table of the specification named name or by its process, or a skewed corner."""
     with open(limits, "rb") as handle:
         corners = tomllib.load(handle).get("corner", [])
     chosen = [c for c in corners if name in (c["name"], c["process"])]
+    if not chosen:
+        chosen = [c for c in SKEWED if name == c["name"]]
     if len(chosen) != 1:
         raise BenchError(f"{limits} has no single corner named {name}")
     return chosen[0]

@@ -124,8 +124,8 @@ def test_unreadable_value_fails():
 
 # decks
 
-def test_pwl_ramps_over_the_full_edge():
-    assert readpath.pwl([(0, 0), (100, 1.2)], 20) == "pwl(0 0 100.0p 0 125.0p 1.2)"
+def test_a_ramp_runs_over_the_full_edge():
+    assert readpath.ramp_ps(20) == pytest.approx(25)
 
 
 def test_scaled_capacitors_scales_only_the_capacitors_and_renames():
@@ -164,26 +164,64 @@ def test_variant_limits(variant):
         variant.check()
 
 
+CELLS = {"bitline_pad": "hs_bl_pad", "replica_pad": "hs_bl_pad", "trim": "hs_replica_trim"}
+
+
 def test_deck_sets_code_edges_and_stored_data():
-    cells = {"bitline_pad": "hs_bl_pad", "replica_pad": "hs_bl_pad", "trim": "hs_replica_trim"}
-    text = readpath.deck("header.spice", [], cells, 1.2, readpath.Variant(code=5), 100, 1)
+    text = readpath.deck("header.spice", [], CELLS, 1.2, readpath.Variant(code=5), 100, 1)
     assert "VTRIM0 trim0 0 1.2" in text and "VTRIM1 trim1 0 0" in text and "VTRIM2 trim2 0 1.2" in text
-    wlen = re.search(r"^VWLEN wlen 0 pwl\((.*)\)$", text, re.M).group(1).split()
-    times = [float(t.rstrip("p")) for t in wlen[2::2]]
-    assert times[1] - times[0] == pytest.approx(125)
+    wlen = re.search(r"^\.model ctl_dac_wlen dac_bridge .*t_rise=([\d.]+)p t_fall=([\d.]+)p$", text, re.M)
+    assert float(wlen.group(1)) == pytest.approx(125) == float(wlen.group(2))
     assert "+ v(xcolumn.xbit_r0_c3_q)=1.2 v(xcolumn.xbit_r0_c3_qb)=0" in text
     assert "+ v(xcolumn.xbit_r15_c3_q)=0 v(xcolumn.xbit_r15_c3_qb)=1.2" in text
+    assert "VD d 0 1.2" in text
     assert not re.search(r"^X\S+ .*\bhs_\w+ .*\bm=", text, re.M)
+
+
+def test_controller_waits_the_minimum_precharge_time_after_done():
+    text = readpath.deck("header.spice", [], CELLS, 1.2, readpath.Variant(), 20, 1)
+    delay = re.search(r"^\.model ctl_precharge d_buffer rise_delay=(\d+)p", text, re.M)
+    assert int(delay.group(1)) == readpath.PRECHARGE_CYCLES * readpath.CLOCK_PS
+    assert "Arestart one done_n NULL restart_clear restart NULL ctl_flop" in text
+    assert "Awlen_end done_d wlen_end ctl_response" in text
+
+
+def test_address_moves_only_on_lines_that_differ():
+    text = readpath.deck("header.spice", [], CELLS, 1.2, readpath.Variant(), 20, 1)
+    assert "Aout_pa0 [row_a] [pa0] ctl_dac" in text and "Aout_pa3 [row_b] [pa3] ctl_dac" in text
+    assert "VPA1 pa1 0 0" in text and "VPB2 pb2 0 0" in text
+
+
+def test_deck_without_the_write_holds_we_low_and_idles_in_the_third_cycle():
+    text = readpath.deck("header.spice", [], CELLS, 1.2, readpath.Variant(), 20, 1, write=False)
+    assert "VWE we 0 0" in text and "Awe " not in text
+    assert "Awlen c3n wlen_due" in text and "Afinish c3 finish_d" in text
+    assert "t_flip" not in text and "rise=4" not in text
+
+
+@pytest.mark.parametrize("edge", [0, 1500])
+def test_deck_refuses_a_wlen_edge_out_of_range(edge):
+    with pytest.raises(rowdeck.BenchError, match="WLEN edge"):
+        readpath.deck("header.spice", [], CELLS, 1.2, readpath.Variant(), edge, 1)
 
 
 # figures
 
 def raw(**changes):
-    values = {"t_wl": 2.5e-9, "t_rwl": 2.33e-9, "t_det": 2.67e-9, "t_se": 2.8e-9, "t_dout": 3.1e-9,
-              "v_high_se": 1.2, "v_low_se": 1.1, "v_low_before": 1.115, "v_rbl_det": 0.5,
-              "rbl_1": 1.19, "bl_1": 1.197, "blb_1": 1.195, "rbl_2": 1.21, "bl_2": 1.18,
-              "blb_2": 1.19, "rbl_end_1": 1.22, "rbl_end_2": 1.225, "dout_1": 1.2, "dout_2": 0.0}
+    values = {"t_finished": 9e-9, "t_wl": 2.5e-9, "t_rwl": 2.33e-9, "t_det": 2.67e-9, "t_se": 2.8e-9,
+              "t_dout": 3.1e-9, "v_high_se": 1.2, "v_low_se": 1.1, "v_low_before": 1.115,
+              "v_rbl_det": 0.5,
+              "t_rise_1": 2.0e-9, "rbl_1": 1.19, "bl_1": 1.197, "blb_1": 1.195, "rbl_end_1": 1.22,
+              "dout_1": 1.2,
+              "t_rise_2": 4.7e-9, "rbl_2": 1.21, "bl_2": 1.18, "blb_2": 1.19, "rbl_end_2": 1.225,
+              "dout_2": 0.0,
+              "t_rise_3": 7.4e-9, "rbl_3": 1.2, "bl_3": 1.16, "blb_3": 1.17, "rbl_end_3": 1.23,
+              "dout_3": 0.0,
+              "t_wlen_rise": 5.0e-9, "t_wlen_fall": 5.6e-9, "t_flip": 5.45e-9, "t_pchb_fall": 5.65e-9,
+              "t_done_fall": 5.95e-9, "t_back_bl": 6.3e-9, "t_back_blb": 6.4e-9, "t_back_rbl": 6.2e-9,
+              "q_written": 1.2}
     values.update(changes)
+    assert set(values) == set(readpath.raw_names())
     return values
 
 
@@ -198,6 +236,39 @@ def test_figures_of_a_read():
     assert result["rbl_low_mv_2"] == pytest.approx(-10)
     assert result["rbl_kick_mv_1"] == pytest.approx(30)
     assert result["rbl_kick_mv_2"] == pytest.approx(15)
+    assert result["cycle_ps"] == pytest.approx(2700)
+
+
+def test_figures_of_the_write_and_its_precharge():
+    result = readpath.figures(raw(), 1.2, 1)
+    assert result["write_pulse_ps"] == pytest.approx(600)
+    assert result["write_done_ps"] == pytest.approx(450)
+    assert result["precharge_ps"] == pytest.approx(750)
+    assert result["precharge_after_done_ps"] == pytest.approx(450)
+    assert result["bitline_low_mv_3"] == pytest.approx(40)
+
+
+@pytest.mark.parametrize("late", ["t_back_bl", "t_back_blb", "t_back_rbl"])
+def test_precharge_ends_with_the_last_node_back_whichever_it_is(late):
+    result = readpath.figures(raw(**{late: 6.6e-9}), 1.2, 1)
+    assert result["precharge_ps"] == pytest.approx(950)
+
+
+def test_a_write_that_leaves_the_cell_fails():
+    with pytest.raises(rowdeck.BenchError, match="the write left row 15"):
+        readpath.figures(raw(q_written=0.1), 1.2, 1)
+
+
+def test_a_write_that_loads_dout_fails():
+    with pytest.raises(rowdeck.BenchError, match="the write left DOUT"):
+        readpath.figures(raw(dout_3=1.2), 1.2, 1)
+
+
+def test_figures_without_the_write_are_nan():
+    values = {name: value for name, value in raw().items() if name in readpath.raw_names(False)}
+    result = readpath.figures(values, 1.2, 1, write=False)
+    assert result["split_mv"] == pytest.approx(100)
+    assert all(result[name] != result[name] for name in readpath.WRITE_FIGURES + ["rbl_low_mv_3"])
 
 
 def test_bitline_low_takes_the_lower_bitline_in_either_order():
@@ -283,7 +354,7 @@ def test_levers_change_one_thing_at_a_time():
 
 def design_runs():
     rows = study.read_table(TABLE)
-    chosen = [row for row in rows if row["corner"] == "typical" and row["code"] == "0"
+    chosen = [row for row in rows if row["corner"] == "tt" and row["code"] == "0"
               and row["load"] == "normal" and row["active"] == str(readpath.REPLICA_ACTIVE)
               and row["pad_scale"] == "1"]
     assert {row["wlen_edge_ps"] for row in chosen} == {"20", "100"}
@@ -330,3 +401,79 @@ def test_hand_split_refuses_missing_or_unphysical_terms(change):
 def test_own_schematics_have_no_multiplier():
     for path in (REPO / "cells").glob("hs_*.spice"):
         assert not re.search(r"\bm=", path.read_text()), path.name
+
+
+# Split budget
+
+def budget_rows():
+    """A design table at one corner and edge that meets every target."""
+    rows = []
+    for load in readpath.LOADS:
+        for code in readpath.CODES:
+            split = 95.0 + 9.0 * code
+            row = {"corner": "ss", "wlen_edge_ps": "20", "code": str(code), "load": load,
+                   "active": str(readpath.REPLICA_ACTIVE), "pad_scale": "1"}
+            row.update({name: 1.0 for name in study.FIGURES})
+            row["split_mv"] = {"normal": split, "halved": split / 2 + 10, "column_halved": split - 4}[load]
+            rows.append(row)
+    return rows
+
+
+def test_a_table_that_meets_the_budget_has_nothing_unmet():
+    result = study.budget(budget_rows(), "ss", 20)
+    assert result["unmet"] == ""
+    assert result["code"] == 2 and result["halved_at_code_mv"] == pytest.approx(66.5)
+    assert result["untracked_mv"] == pytest.approx(20)
+
+
+@pytest.mark.parametrize("changes, unmet", [
+    ({("normal", 0): {"split_mv": 84.9}}, "code 0"),
+    ({("normal", 0): {"split_mv": 110.1}}, "code 0"),
+    ({("normal", 7): {"split_mv": 139.9}}, "code 7"),
+    ({("normal", 7): {"split_mv": 164.1}}, "step"),
+    ({("normal", 4): {"split_mv": 122.9}}, "step"),
+    ({("halved", 0): {"split_mv": 62.55}}, "untracked"),
+    ({("halved", 2): {"split_mv": 70.0}}, "halved load"),
+    ({("normal", 3): {"rbl_low_mv_2": 50.1}}, "replica precharge"),
+    ({("halved", 5): {"rbl_low_mv_1": -50.1}}, "replica precharge"),
+    ({("normal", 6): {"bitline_low_mv_3": 50.1}}, "bitline precharge"),
+    ({("column_halved", 1): {"bitline_diff_mv_1": 10.1}}, "bitline difference"),
+])
+def test_a_figure_just_past_its_target_is_unmet(changes, unmet):
+    assert unmet in study.budget(apply(changes), "ss", 20)["unmet"]
+
+
+def apply(changes):
+    rows = budget_rows()
+    for row in rows:
+        row.update(changes.get((row["load"], int(row["code"])), {}))
+    return rows
+
+
+@pytest.mark.parametrize("changes", [{("normal", 0): {"split_mv": 85.0}, ("normal", 1): {"split_mv": 99.0}},
+                                     {("halved", 2): {"split_mv": 69.9}},
+                                     {("halved", 0): {"split_mv": 62.45}},
+                                     {("normal", 3): {"rbl_low_mv_2": 50.0}}])
+def test_a_figure_at_its_target_is_met(changes):
+    assert study.budget(apply(changes), "ss", 20)["unmet"] == ""
+
+
+def test_no_calibration_code_is_unmet():
+    rows = apply({("normal", code): {"split_mv": 60.0 + 4 * code} for code in readpath.CODES})
+    assert "calibration code" in study.budget(rows, "ss", 20)["unmet"]
+
+
+def test_a_missing_code_fails():
+    rows = [row for row in budget_rows() if not (row["load"] == "halved" and row["code"] == "4")]
+    with pytest.raises(ValueError, match="halved has no code 4"):
+        study.budget(rows, "ss", 20)
+
+
+@pytest.mark.parametrize("values", [[1.0, 5.0, float("nan")], [float("nan"), 5.0, 1.0], [-5.0, 1.0]])
+def test_worst_takes_the_largest_measured_magnitude_wherever_it_stands(values):
+    assert study.worst(values) == 5.0
+
+
+def test_worst_of_nothing_measured_fails():
+    with pytest.raises(ValueError):
+        study.worst([float("nan")])

@@ -19,6 +19,13 @@ def test_corner_headers_follow_the_limits():
     assert "mos_ff" in rowdeck.corner_header("ff")
 
 
+@pytest.mark.parametrize("name", ["sf", "fs"])
+def test_skewed_corners_run_at_the_nominal_supply(name):
+    header = rowdeck.corner_header(name)
+    assert f"cornerMOSlv.lib mos_{name}" in header
+    assert "res_typ" in header and ".temp 25" in header and ".param vdd=1.2" in header
+
+
 def test_unknown_corner_fails():
     with pytest.raises(rowdeck.BenchError):
         rowdeck.corner_header("nocorner")
