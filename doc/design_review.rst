@@ -37,11 +37,11 @@ names the bench and the document that cover the case.
        becomes switched load on the replica bitline. Targets at each corner:
        85 to 110 mV at code 0, at least 140 mV at code 7.
      - Partly built: ``make study-read-path`` runs the schematic read path
-       on an extracted bit column at codes 0 to 7 and prints split_mv. At
-       the typical corner it gives 96.6 mV at code 0 and 156.0 mV at code 7
-       with 120 fF of padding, k = 7 and a lead of 170 ps
-       (doc/read_path.md). Not built yet: the slow and fast corners (the
-       read path, part 2) and the sense bench on the extracted tile.
+       on an extracted bit column at codes 0 to 7, at tt, ss, ff, sf and fs
+       and WLEN edges of 20 ps and 100 ps, and prints split_mv. With 120 fF
+       of padding, k = 7 and a lead of 114 to 274 ps, code 0 gives 87.0 to
+       102.8 mV and code 7 143.4 to 172.8 mV (doc/read_path.md). Not built
+       yet: the sense bench on the extracted tile.
    * - R2
      - Halving the replica load shortens only the tracked part of the
        split, so from a calibrated 130 mV the split falls only to 84 to
@@ -53,11 +53,11 @@ names the bench and the document that cover the case.
        code. Better tracking also steadies the split over corners; nothing
        is weakened.
      - Partly built: the read-path study prints the split with every load
-       on the replica bitline halved at every code. At the typical corner
-       it is 62.9 mV at code 2, the code closest to 110 mV
-       (doc/read_path.md). Not built yet: the other corners (the read path,
-       part 2) and the [[fault]] run of replica_load_halved with the
-       committed codes at three corners.
+       on the replica bitline halved at every code, corner and WLEN edge.
+       At the code that hasp_strap/analysis/split.py picks it is 59.2 to
+       62.5 mV, and the untracked part is at most 22.7 mV
+       (doc/read_path.md). Not built yet: the [[fault]] run of
+       replica_load_halved with the committed codes at three corners.
    * - R3
      - With the write driver gated by the registered WE alone, it keeps
        pulling through the precharge after a write: BL stops at 0.74 to
@@ -95,11 +95,12 @@ names the bench and the document that cover the case.
        10% of the replica load moves the split by about 8 mV). Calibration
        fails and says so when no code fits.
      - Partly built: the read-path study runs every code and gives steps
-       of 8.0 to 8.9 mV at the typical corner from switched replica load
-       (doc/read_path.md). Not built yet: the other corners (the read path,
-       part 2), the trim sweep on the extracted tile, and calibration unit
-       tests with no fitting code and with codes that straddle the window,
-       both of which must fail.
+       of 7.6 to 10.4 mV, each upwards, at tt, ss, ff, sf and fs from
+       switched replica load (doc/read_path.md). hasp_strap/analysis/split.py
+       judges the step and the monotonicity and picks the calibration code,
+       and its tests include no fitting code and codes that straddle the
+       window, both of which fail. Not built yet: the trim sweep on the
+       extracted tile and calibration itself.
    * - R6
      - The kit's DRC reports LU.a and LU.b on a lone pair of transistor
        PCells without taps, so every tapless primitive fails, and nothing
@@ -251,13 +252,13 @@ names the bench and the document that cover the case.
        calibration read after a read of the opposite data at the shortest
        cycle.
      - Partly built: ``make study-read-path`` reads one extracted bit
-       column twice at the shortest cycle of the bench, the second read of
-       the opposite data, and prints rbl_low_mv and bitline_diff_mv at each
-       PCHB rise (doc/studies/read_path.csv, doc/read_path.md). The
-       replica bitline has three hs_precharge instances in the study, which
-       runs at the typical corner only. Not built yet: the other corners,
-       the precharge sizes and the minimum precharge time (the read path,
-       part 2), the pattern bench that bounds both figures, and the Icarus
+       column twice and then writes it, each cycle timed from DONE with the
+       minimum precharge time of one 1.5 ns clock cycle from DONE low, and
+       prints rbl_low_mv, bitline_low_mv and bitline_diff_mv at each PCHB
+       rise. At all five corners RBL and every bitline are within 1.7 mV of
+       VDD and BL within 0.07 mV of BLB (doc/read_path.md). The replica
+       bitline has three hs_precharge instances. Not built yet: the pattern
+       bench that bounds both figures on the extracted tile, and the Icarus
        test of hs_ctrl with DONE stuck high (the Verilog part).
    * - R10
      - Calibrating up to 120 mV with the trim lets replica_load_halved
@@ -272,11 +273,11 @@ names the bench and the document that cover the case.
        with only the column's own load halved is printed as well.
      - Partly built: ``make study-read-path`` prints the split with every
        load on the replica bitline halved and with only the replica
-       column's own load halved, at every trim code, at the typical corner
-       only. Not built yet: the other corners (the read path, part 2), and
-       the [[fault]] entry replica_load_halved with the committed trim
-       codes at three corners, which comes with the replica column and
-       calibration.
+       column's own load halved, at every trim code, at tt, ss, ff, sf and
+       fs. Halving only the column's own load moves the split by 4.3 to
+       4.9 mV (doc/read_path.md). Not built yet: the [[fault]] entry
+       replica_load_halved with the committed trim codes at three corners,
+       which comes with the replica column and calibration.
    * - R11
      - The lead is the difference of two gate paths from the WLEN pin, so
        it moves with the pin's edge. The review's runs gave 26, 40 and
@@ -290,10 +291,10 @@ names the bench and the document that cover the case.
        states its WLEN edge.
      - Partly built: ``make study-read-path`` runs at WLEN edges of 20 ps
        and 100 ps and prints lead_ps, wl_to_se_ps and split_mv at each, at
-       the typical corner only. Not built yet: the other corners (the read
-       path, part 2), the sense bench on the extracted tile at both edges,
-       and Liberty with WLEN's maximum transition of 100 ps (the views
-       part).
+       all five corners. The edge moves no split by more than 0.02 mV
+       (doc/read_path.md). Not built yet: the sense bench on the extracted
+       tile at both edges, and Liberty with WLEN's maximum transition of
+       100 ps (the views part).
    * - R12
      - A pattern bench that writes three rows and then reads them expects
        at each read what DOUT already holds. A read that never loads DOUT,

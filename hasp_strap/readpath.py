@@ -29,7 +29,7 @@ CODES = range(8)
 LOADS = ("normal", "halved", "column_halved")
 WLEN_EDGES_PS = (20, 100)
 
-# Bench controller, times in ps; an edge is the 10 to 90% time of a linear ramp
+# Bench controller times in ps. An edge is the 10 to 90% time of a linear ramp.
 EDGE_PS = 50
 START_PS = 300
 SETUP_PS = 150
@@ -41,8 +41,8 @@ STEP_PS = 1
 # XSPICE event has collapsed the step to 1e-24 s at the slow corner.
 MAX_STEP_PS = 5
 
-# ngspice lowers trtol to 1 when XSPICE devices are present; keep the analog default instead,
-# because the controller's events are breakpoints of their own
+# Keep the analog trtol. ngspice lowers it to 1 once XSPICE devices are present, and the
+# controller's events are breakpoints of their own.
 XSPICE_TRTOL = 7
 
 # The bench drops WLEN this long after DONE rises, sooner than the clock-to-output of the kit's
@@ -57,7 +57,7 @@ PRECHARGE_CYCLES = 1
 # high until it has taken the sense amplifier's result
 PCHB_AFTER_PS = CLOCK_PS
 
-# A run that has not reached the idle fourth cycle by then has lost a DONE edge
+# A run that has not reached its idle cycle by then has lost a DONE edge
 STOP_PS = 30000
 
 # Bitlines and the replica bitline count as precharged within this of VDD
@@ -537,3 +537,41 @@ def hand_check(row, active, tolerance=HAND_TOLERANCE):
     hand = hand_split(row["detector_mv"], row["c_rbl_ff"], row["c_bl_ff"], active,
                       row["slew_mv_per_ps"], row["untracked_ps"], row["lead_ps"])
     return hand, row["split_mv"], abs(hand / row["split_mv"] - 1) <= tolerance
+
+
+# The lumped precharge must land within this fraction of the bench's precharge time
+LUMPED_TOLERANCE = 0.25
+
+# Nominal capacitance of hs_bl_pad in inversion
+PAD_FF = 120
+
+
+def lumped_precharge_deck(header, vdd, c_bl_ff):
+    """One hs_precharge on two lumped bitlines, BL at VDD and BLB at 0 V as a write leaves them,
+    from PCHB falling at the bench's edge to BLB within PRECHARGED_V of VDD.
+
+    Each bitline is an hs_bl_pad and a linear capacitor for the rest of c_bl_ff. The pad stays
+    a MOS gate because its capacitance drops below threshold, which a linear capacitor of the
+    whole c_bl_ff would miss by about a third."""
+    fall = 100
+    lines = ["* lumped precharge of one bitline pair after a write", f".include {header}",
+             f".include {schematic('hs_precharge')}", f".include {schematic('hs_bl_pad')}",
+             f"VDD vdd 0 {vdd}",
+             f"VPCHB pchb 0 pwl(0 {vdd} {fall}p {vdd} {fall + ramp_ps(EDGE_PS):.1f}p 0)",
+             "Xprecharge bl blb pchb vdd hs_precharge",
+             "Xpad_bl bl vss hs_bl_pad", "Xpad_blb blb vss hs_bl_pad", "VSS vss 0 0",
+             f"CBL bl 0 {c_bl_ff - PAD_FF:.4g}f", f"CBLB blb 0 {c_bl_ff - PAD_FF:.4g}f",
+             f".ic v(bl)={vdd} v(blb)=0",
+             ".control", "set num_threads=1", "option klu", "tran 1p 5n",
+             f"meas tran t_pchb_fall when v(pchb)={vdd / 2:.6g} fall=1",
+             f"meas tran t_back when v(blb)={vdd - PRECHARGED_V:.6g} rise=1",
+             "print t_pchb_fall t_back", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def lumped_precharge_ps(folder, header, vdd, c_bl_ff):
+    if not c_bl_ff > PAD_FF:
+        raise rowdeck.BenchError(f"a bitline of {c_bl_ff} fF cannot hold a pad of {PAD_FF} fF")
+    output = rowdeck.run(lumped_precharge_deck(header, vdd, c_bl_ff), folder, "lumped_precharge")
+    values = rowdeck.printed(output, ["t_pchb_fall", "t_back"])
+    return 1e12 * (values["t_back"] - values["t_pchb_fall"])

@@ -477,3 +477,37 @@ def test_worst_takes_the_largest_measured_magnitude_wherever_it_stands(values):
 def test_worst_of_nothing_measured_fails():
     with pytest.raises(ValueError):
         study.worst([float("nan")])
+
+
+# precharge against a lumped pair
+
+def slow_design_row():
+    rows = [row for row in study.read_table(TABLE) if row["corner"] == "ss" and row["code"] == "0"
+            and row["load"] == "normal" and row["wlen_edge_ps"] == "20"
+            and row["active"] == str(readpath.REPLICA_ACTIVE) and row["pad_scale"] == "1"]
+    assert len(rows) == 1
+    return rows[0]
+
+
+def test_precharge_matches_a_lumped_pair_at_the_slow_corner(tmp_path):
+    row = slow_design_row()
+    header = tmp_path / "header.spice"
+    header.write_text(rowdeck.corner_header("slow"))
+    lumped = readpath.lumped_precharge_ps(tmp_path, header, readpath.header_supply(header),
+                                          row["c_bl_ff"])
+    assert abs(lumped / row["precharge_ps"] - 1) <= readpath.LUMPED_TOLERANCE, (
+        f"lumped {lumped:.0f} ps against {row['precharge_ps']:.0f} ps")
+    for factor in (0.5, 2):
+        assert abs(lumped / (factor * row["precharge_ps"]) - 1) > readpath.LUMPED_TOLERANCE
+
+
+def test_lumped_precharge_refuses_a_bitline_smaller_than_its_pad(tmp_path):
+    with pytest.raises(rowdeck.BenchError, match="cannot hold a pad"):
+        readpath.lumped_precharge_ps(tmp_path, tmp_path / "header.spice", 1.08, 100)
+
+
+def test_only_the_design_at_full_load_writes():
+    assert study.Case("ss", 20, 0, "normal").write
+    assert not study.Case("ss", 20, 0, "halved").write
+    assert not study.Case("ss", 20, 0, "normal", active=6).write
+    assert not study.Case("ss", 20, 0, "normal", pad_scale=0.75).write

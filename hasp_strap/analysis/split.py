@@ -65,27 +65,27 @@ class Sweep:
         return self.step_mv <= STEP_LIMIT_MV and self.monotonic and self.code is not None
 
 
-def _whole_number(p: Path, n: int, name: str, text: str) -> int:
+def _whole_number(path: Path, number: int, name: str, text: str) -> int:
     if not WHOLE_NUMBER.fullmatch(text):
-        raise SplitError(f"{p}:{n}: {name} is not a whole number: {text!r}")
+        raise SplitError(f"{path}:{number}: {name} is not a whole number: {text!r}")
     return int(text)
 
 
-def _row(p: Path, n: int, line: str) -> tuple[int, int, float]:
+def _row(path: Path, number: int, line: str) -> tuple[int, int, float]:
     fields = [field.strip() for field in line.split(",")]
     if len(fields) != 3:
-        raise SplitError(f"{p}:{n}: expected 3 fields ({HEADER}), found {len(fields)}: "
+        raise SplitError(f"{path}:{number}: expected 3 fields ({HEADER}), found {len(fields)}: "
                          f"{line[:80]!r}")
-    code = _whole_number(p, n, "code", fields[0])
-    column = _whole_number(p, n, "column", fields[1])
+    code = _whole_number(path, number, "code", fields[0])
+    column = _whole_number(path, number, "column", fields[1])
     try:
         split = float(fields[2])
     except ValueError:
-        raise SplitError(f"{p}:{n}: split_mv is not a number: {fields[2]!r}") from None
+        raise SplitError(f"{path}:{number}: split_mv is not a number: {fields[2]!r}") from None
     if not math.isfinite(split):
-        raise SplitError(f"{p}:{n}: non-finite split_mv {fields[2]!r}")
+        raise SplitError(f"{path}:{number}: non-finite split_mv {fields[2]!r}")
     if not LOWEST_CODE <= code <= HIGHEST_CODE:
-        raise SplitError(f"{p}:{n}: code {code} is outside {LOWEST_CODE} to {HIGHEST_CODE}")
+        raise SplitError(f"{path}:{number}: code {code} is outside {LOWEST_CODE} to {HIGHEST_CODE}")
     return code, column, split
 
 
@@ -118,44 +118,45 @@ def read(path) -> dict[int, dict[int, float]]:
     Raises SplitError, with the file and line, on anything else. That includes a table with
     no rows or only one code, because we could then neither measure a step nor fail one.
     """
-    p = Path(path)
-    if not p.is_file():
-        raise SplitError(f"{p}: no such file")
+    path = Path(path)
+    if not path.is_file():
+        raise SplitError(f"{path}: no such file")
     try:
-        lines = p.read_text(encoding="utf-8", errors="strict").splitlines()
+        lines = path.read_text(encoding="utf-8", errors="strict").splitlines()
     except UnicodeDecodeError as exc:
-        raise SplitError(f"{p}: not a text file ({exc})") from None
+        raise SplitError(f"{path}: not a text file ({exc})") from None
 
     # Header
-    numbered = [(n, line) for n, line in enumerate(lines, start=1) if not line.startswith("#")]
+    numbered = [(number, line) for number, line in enumerate(lines, start=1)
+                if not line.startswith("#")]
     if not numbered:
-        raise SplitError(f"{p}: no header, expected {HEADER!r}")
+        raise SplitError(f"{path}: no header, expected {HEADER!r}")
     header_line, header = numbered[0]
     if header != HEADER:
-        raise SplitError(f"{p}:{header_line}: header {header[:80]!r}, expected {HEADER!r}")
+        raise SplitError(f"{path}:{header_line}: header {header[:80]!r}, expected {HEADER!r}")
 
     # Rows
     splits: dict[int, dict[int, float]] = {}
     first_line: dict[int, int] = {}
     seen: dict[tuple[int, int], int] = {}
-    for n, line in numbered[1:]:
+    for number, line in numbered[1:]:
         if not line.strip():
-            raise SplitError(f"{p}:{n}: blank line")
-        code, column, split = _row(p, n, line)
+            raise SplitError(f"{path}:{number}: blank line")
+        code, column, split = _row(path, number, line)
         if (code, column) in seen:
-            raise SplitError(f"{p}:{n}: code {code}, column {column} given again "
+            raise SplitError(f"{path}:{number}: code {code}, column {column} given again "
                              f"(first at line {seen[code, column]})")
-        seen[code, column] = n
-        first_line.setdefault(code, n)
+        seen[code, column] = number
+        first_line.setdefault(code, number)
         splits.setdefault(code, {})[column] = split
     if not splits:
-        raise SplitError(f"{p}:{header_line}: no rows after the header")
+        raise SplitError(f"{path}:{header_line}: no rows after the header")
 
     # Whole table
     fault = _table_fault(splits)
     if fault is not None:
         code, reason = fault
-        raise SplitError(f"{p}:{first_line[code]}: {reason}")
+        raise SplitError(f"{path}:{first_line[code]}: {reason}")
     return {code: dict(sorted(splits[code].items())) for code in sorted(splits)}
 
 

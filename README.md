@@ -23,7 +23,7 @@ Signoff runs six benches of ours at every corner of the specification.
 | hold | retention voltage of the data-holding sequence on row 0, bisected for All-Low and All-High data |
 | leak | standby current of the whole array with every word line low and the bitlines at VDD |
 
-doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the strap span study, the fault pulldown_to_access_width and the run times. doc/write.md gives the write margin and the N-curves, and doc/retention.md the data-holding sequence, the trajectory diagrams, retention under mismatch and the standby current. doc/read_path.md gives the read path at schematic level, its sizes and the split at the typical corner. doc/design_review.rst keeps the review findings and what covers each.
+doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the strap span study, the fault pulldown_to_access_width and the run times. doc/write.md gives the write margin and the N-curves, and doc/retention.md the data-holding sequence, the trajectory diagrams, retention under mismatch and the standby current. doc/read_path.md gives the read path at schematic level, its sizes, the split at five corners against the Split budget, and the write and precharge timing with the controller's minimum precharge time. doc/design_review.rst keeps the review findings and what covers each.
 
 ## Set-up
 
@@ -55,7 +55,7 @@ On a fresh machine:
 | `make study-trajectory` | trajectory diagrams of the strap-side cell at three corners, writing doc/figures/trajectory_CORNER.png and doc/studies/trajectory.csv |
 | `make study-retention-mismatch` | hold on the strap-side and mid-span cells over 40 mismatch samples at the typical corner, writing doc/studies/retention_mismatch.csv |
 | `make study-hold-settle` | the hold bench's settled state against a 2 us hold transient at the slow and fast corners, writing doc/studies/hold_settle.csv |
-| `make study-read-path` | benches/read_path.py on the extracted bit column with the periphery schematics, at every trim code, both WLEN edges and three replica loads, at the corners in READ_PATH_CORNERS (default typical), with k and the padding one step either side of the design, writing doc/studies/read_path.csv |
+| `make study-read-path` | benches/read_path.py on the extracted bit column with the periphery schematics, at every trim code, both WLEN edges and three replica loads, at the corners in READ_PATH_CORNERS (default tt, ss, ff, sf and fs), with k and the padding one step either side of the design at tt, writing doc/studies/read_path.csv and the Split budget's figures in doc/studies/read_path_budget.csv |
 | `make clean` | removes build/ |
 
 ## Layout
@@ -73,7 +73,7 @@ On a fresh machine:
 | hasp_strap/column.py | one bit column cut out of the extracted tile, and the replica column built on its bitline wire |
 | hasp_strap/readpath.py | the read-path decks, their figures and the hand split |
 | hasp_strap/hold.py | the data-holding sequence and its bisection, behind hold and the retention studies |
-| hasp_strap/analysis/ | butterfly (static noise margin), knees (knee nodes by connectivity), drc_report (LU items of signoff's report.json), ncurve (N-curve figures and write trips) and divider (the divider line of a trajectory diagram) |
+| hasp_strap/analysis/ | butterfly (static noise margin), knees (knee nodes by connectivity), drc_report (LU items of signoff's report.json), ncurve (N-curve figures and write trips), divider (the divider line of a trajectory diagram) and split (the step, the monotonicity and the calibration code of a trim sweep) |
 | hasp_strap/studies/ | drivers of the make study targets |
 | cells/ | schematics, hand-written but for hs_span8x2.spice and hs_sram16x16.spice, which netlist.py writes |
 | benches/ | ngspice decks and their scripts; read_path.py runs outside signoff, on a corner given with --corner |
