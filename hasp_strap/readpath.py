@@ -484,6 +484,12 @@ def write_figures(values, vdd, data):
     if abs(values["q_written"] - data * vdd) > DOUT_SETTLED * vdd:
         raise rowdeck.BenchError(f"the write left row {ROWS[1]} at Q = {values['q_written']:.3f} V, "
                                  f"not at {data}")
+
+    # A node still low at the next PCHB rise would leave its last crossing in an earlier cycle
+    low = [node for node in ("bl", "blb", "rbl") if values[f"{node}_3"] < vdd - PRECHARGED_V]
+    if low:
+        raise rowdeck.BenchError(f"{', '.join(low)} not back within {1e3 * PRECHARGED_V:g} mV of VDD "
+                                 "when PCHB rose after the write")
     back = max(values[f"t_back_{node}"] for node in ("bl", "blb", "rbl"))
     result = {
         "write_pulse_ps": 1e12 * (values["t_wlen_fall"] - values["t_wlen_rise"]),

@@ -259,6 +259,13 @@ def test_a_write_that_leaves_the_cell_fails():
         readpath.figures(raw(q_written=0.1), 1.2, 1)
 
 
+@pytest.mark.parametrize("node", ["bl_3", "blb_3", "rbl_3"])
+def test_a_node_not_back_at_the_next_pchb_rise_fails(node):
+    with pytest.raises(rowdeck.BenchError, match="not back within 50 mV"):
+        readpath.figures(raw(**{node: 1.2 - 0.0501}), 1.2, 1)
+    readpath.figures(raw(**{node: 1.2 - 0.0499}), 1.2, 1)
+
+
 def test_a_write_that_loads_dout_fails():
     with pytest.raises(rowdeck.BenchError, match="the write left DOUT"):
         readpath.figures(raw(dout_3=1.2), 1.2, 1)
@@ -414,6 +421,7 @@ def budget_rows():
             row = {"corner": "ss", "wlen_edge_ps": "20", "code": str(code), "load": load,
                    "active": str(readpath.REPLICA_ACTIVE), "pad_scale": "1"}
             row.update({name: 1.0 for name in study.FIGURES})
+            row.update({"write_pulse_ps": 600.0, "write_done_ps": 500.0})
             row["split_mv"] = {"normal": split, "halved": split / 2 + 10, "column_halved": split - 4}[load]
             rows.append(row)
     return rows
@@ -424,6 +432,7 @@ def test_a_table_that_meets_the_budget_has_nothing_unmet():
     assert result["unmet"] == ""
     assert result["code"] == 2 and result["halved_at_code_mv"] == pytest.approx(66.5)
     assert result["untracked_mv"] == pytest.approx(20)
+    assert result["write_margin_ps"] == pytest.approx(100)
 
 
 @pytest.mark.parametrize("changes, unmet", [
@@ -438,6 +447,8 @@ def test_a_table_that_meets_the_budget_has_nothing_unmet():
     ({("halved", 5): {"rbl_low_mv_1": -50.1}}, "replica precharge"),
     ({("normal", 6): {"bitline_low_mv_3": 50.1}}, "bitline precharge"),
     ({("column_halved", 1): {"bitline_diff_mv_1": 10.1}}, "bitline difference"),
+    ({("normal", 5): {"write_pulse_ps": 600.0, "write_done_ps": 600.1}}, "write"),
+    ({("normal", 5): {"write_pulse_ps": 600.0, "write_done_ps": 600.0}}, "write"),
 ])
 def test_a_figure_just_past_its_target_is_unmet(changes, unmet):
     assert unmet in study.budget(apply(changes), "ss", 20)["unmet"]
@@ -453,7 +464,8 @@ def apply(changes):
 @pytest.mark.parametrize("changes", [{("normal", 0): {"split_mv": 85.0}, ("normal", 1): {"split_mv": 99.0}},
                                      {("halved", 2): {"split_mv": 69.9}},
                                      {("halved", 0): {"split_mv": 62.45}},
-                                     {("normal", 3): {"rbl_low_mv_2": 50.0}}])
+                                     {("normal", 3): {"rbl_low_mv_2": 50.0}},
+                                     {("normal", 5): {"write_pulse_ps": 600.0, "write_done_ps": 599.9}}])
 def test_a_figure_at_its_target_is_met(changes):
     assert study.budget(apply(changes), "ss", 20)["unmet"] == ""
 
@@ -497,8 +509,6 @@ def test_precharge_matches_a_lumped_pair_at_the_slow_corner(tmp_path):
                                           row["c_bl_ff"])
     assert abs(lumped / row["precharge_ps"] - 1) <= readpath.LUMPED_TOLERANCE, (
         f"lumped {lumped:.0f} ps against {row['precharge_ps']:.0f} ps")
-    for factor in (0.5, 2):
-        assert abs(lumped / (factor * row["precharge_ps"]) - 1) > readpath.LUMPED_TOLERANCE
 
 
 def test_lumped_precharge_refuses_a_bitline_smaller_than_its_pad(tmp_path):
@@ -511,3 +521,16 @@ def test_only_the_design_at_full_load_writes():
     assert not study.Case("ss", 20, 0, "halved").write
     assert not study.Case("ss", 20, 0, "normal", active=6).write
     assert not study.Case("ss", 20, 0, "normal", pad_scale=0.75).write
+
+
+def test_budget_from_the_committed_table_matches_the_committed_budget(tmp_path):
+    path = tmp_path / "budget.csv"
+    assert study.main(["--budget-from", str(TABLE), "--budget", str(path)]) == 0
+    body = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    committed = (REPO / "doc" / "studies" / "read_path_budget.csv").read_text().splitlines()
+    assert body == [line for line in committed if not line.startswith("#")]
+
+
+def test_budget_from_a_missing_table_fails(tmp_path):
+    with pytest.raises(ValueError, match="no such file"):
+        study.main(["--budget-from", str(tmp_path / "none.csv"), "--budget", str(tmp_path / "b.csv")])

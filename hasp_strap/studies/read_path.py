@@ -129,12 +129,12 @@ CODE_0_MV = (85.0, 110.0)
 CODE_7_MV = 140.0
 UNTRACKED_MV = 30.0
 HALVED_BELOW_MV = 70.0
-PRECHARGED_MV = 50.0
+PRECHARGED_MV = 1e3 * readpath.PRECHARGED_V
 BITLINE_DIFF_MV = 10.0
 
 BUDGET = ["corner", "wlen_edge_ps", "code_0_mv", "code_7_mv", "step_mv", "monotonic", "untracked_mv",
           "code", "split_at_code_mv", "halved_at_code_mv", "column_halved_at_code_mv", "rbl_low_mv",
-          "bitline_low_mv", "bitline_diff_mv", "unmet"]
+          "bitline_low_mv", "bitline_diff_mv", "write_margin_ps", "unmet"]
 
 
 def design_rows(rows, corner, edge):
@@ -183,6 +183,7 @@ def budget(rows, corner, edge):
         "rbl_low_mv": worst(row[f"rbl_low_mv_{n}"] for row in every for n in (1, 2, 3)),
         "bitline_low_mv": worst(row[f"bitline_low_mv_{n}"] for row in every for n in (1, 2, 3)),
         "bitline_diff_mv": worst(row[f"bitline_diff_mv_{n}"] for row in every for n in (1, 2, 3)),
+        "write_margin_ps": min(row["write_pulse_ps"] - row["write_done_ps"] for row in normal.values()),
     }
     unmet = []
     if not CODE_0_MV[0] <= result["code_0_mv"] <= CODE_0_MV[1]:
@@ -203,6 +204,8 @@ def budget(rows, corner, edge):
         unmet.append("bitline precharge")
     if result["bitline_diff_mv"] > BITLINE_DIFF_MV:
         unmet.append("bitline difference")
+    if not result["write_margin_ps"] > 0:
+        unmet.append("write")
     result["unmet"] = " and ".join(unmet)
     return result
 
@@ -227,10 +230,11 @@ CORNER_ORDER = {name: number for number, name in enumerate(("tt", "ss", "ff", "s
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", required=True, help="extracted hs_sram16x16")
-    parser.add_argument("--out", required=True, help="folder of the runs")
-    parser.add_argument("--table", required=True, help="CSV to write")
+    parser.add_argument("--netlist", help="extracted hs_sram16x16")
+    parser.add_argument("--out", help="folder of the runs")
+    parser.add_argument("--table", help="CSV to write")
     parser.add_argument("--budget", help="CSV of the Split budget's figures to write")
+    parser.add_argument("--budget-from", help="write only the budget, from this study table")
     parser.add_argument("--corners", default="typical")
     parser.add_argument("--edges", default=",".join(f"{e:g}" for e in readpath.WLEN_EDGES_PS),
                         help="WLEN 10 to 90%% times in ps")
@@ -240,6 +244,16 @@ def main(argv=None):
                         help="also run k and the padding one step either side of the design")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
+    command = "python3 -m hasp_strap.studies.read_path " + " ".join(
+        argv if argv is not None else sys.argv[1:])
+    if args.budget_from:
+        if not args.budget:
+            parser.error("--budget-from needs --budget")
+        write_budget(args.budget, command, read_table(args.budget_from))
+        print(args.budget)
+        return 0
+    if not (args.netlist and args.out and args.table):
+        parser.error("give --netlist, --out and --table")
 
     todo = cases(args.corners.split(","), [float(e) for e in args.edges.split(",")],
                  [int(c) for c in args.codes.split(",")], args.loads.split(","), args.levers)
@@ -252,8 +266,6 @@ def main(argv=None):
         except RuntimeError as err:
             print(f"study: error: {err}", file=sys.stderr)
             return 1
-    command = "python3 -m hasp_strap.studies.read_path " + " ".join(
-        argv if argv is not None else sys.argv[1:])
     write_table(args.table, command, rows)
     print(args.table)
     if args.budget:

@@ -99,30 +99,30 @@ A level is taken as right when it lies within 10% of the supply of its data. The
 | c_bl_ff, c_rbl_ff | capacitance of BL and of RBL at VDD with the precharge off, from a 1 MHz AC run |
 | detector_threshold_mv | how far RBL must fall from VDD for DET to cross half in a DC sweep |
 
-Q and QB crossing is taken as the write trip, because past that point the cell's own feedback finishes the flip. The write is done in time when write_done_ps is below write_pulse_ps.
+Q and QB crossing is taken as the write trip, because past that point the cell's own feedback finishes the flip. The write is done in time when write_done_ps is below write_pulse_ps. The bench also fails when BL, BLB or RBL is not back within 50 mV of VDD at the PCHB rise after the write, because precharge_ps takes the last rising crossing of each node, which would then lie in an earlier cycle. That check was added after the run below, whose figures at that PCHB rise are at most 1.7 mV.
 
 `--load halved` halves every load on the replica bitline: 8 replica cells, k of them active, on the wire at half its R and C, half the padding and half of each trim unit's capacitor. `--load column_halved` halves the replica column's own cells and wire only. One deck a run, one thread a deck.
 
 The deck holds the time step to 5 ps and sets ngspice's xtrtol to 7. With the step free, the step collapsed to 1e-24 s at the start of the second cycle at the slow corner, just before a delayed XSPICE event. Without xtrtol, ngspice lowers trtol to 1 for the whole circuit once XSPICE devices are present. We keep the analog default, because the controller's events are breakpoints of their own.
 
-`make study-read-path` runs the bench at every trim code, both WLEN edges and all three loads at tt, ss, ff, sf and fs, with k and the padding one step either side of the design at tt, 256 runs in all. It writes doc/studies/read_path.csv, and doc/studies/read_path_budget.csv with one row of Split-budget figures for each corner and edge. The run of `make study-read-path` on a clean clone of commit efe13f0, with 8 runs at once on this machine, took 49 minutes, and every figure below comes from it.
+`make study-read-path` runs the bench at every trim code, both WLEN edges and all three loads at tt, ss, ff, sf and fs, with k and the padding one step either side of the design at tt, 256 runs in all. It writes doc/studies/read_path.csv, and doc/studies/read_path_budget.csv with one row of Split-budget figures for each corner and edge. `python3 -m hasp_strap.studies.read_path --budget-from doc/studies/read_path.csv --budget doc/studies/read_path_budget.csv` writes the budget again from the table alone. The committed budget was written that way, from the table of the run below, after the write margin joined it. The run of `make study-read-path` on a clean clone of commit efe13f0, with 8 runs at once on this machine, took 49 minutes, and every figure below comes from it.
 
 ## Against the Split budget
 
-Every target of the Split budget holds at all five corners and both WLEN edges, so no lever had to be tried for a missed target. The table comes from doc/studies/read_path_budget.csv, which the study writes from its own runs. Figures are in mV.
+Every target of the Split budget holds at all five corners and both WLEN edges, so no lever had to be tried for a missed target. The table comes from doc/studies/read_path_budget.csv, which the study writes from its own table. Figures are in mV, except the write margin, which is the smallest time over the eight codes by which the written cell flips before WLEN falls.
 
-| Corner | WLEN edge, ps | Code 0 | Code 7 | Largest step | Untracked part | Calibration code | Split there | Every load halved there | Column's load halved there | RBL from VDD | Bitlines from VDD | BL against BLB |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | 95.7 | 158.8 | 9.4 | 19.6 | 2 | 112.9 | 62.5 | 108.3 | 0.9 | 0.2 | 0.03 |
-| tt | 100 | 95.7 | 158.8 | 9.4 | 19.6 | 2 | 112.9 | 62.4 | 108.3 | 0.9 | 0.2 | 0.03 |
-| ss | 20 | 87.0 | 143.4 | 8.4 | 17.3 | 3 | 110.4 | 61.1 | 105.8 | 0.8 | 1.7 | 0.07 |
-| ss | 100 | 87.0 | 143.4 | 8.4 | 17.3 | 3 | 110.4 | 61.1 | 105.8 | 0.8 | 1.7 | 0.07 |
-| ff | 20 | 102.8 | 172.8 | 10.4 | 22.7 | 1 | 112.2 | 62.3 | 107.6 | 1.0 | 0.2 | 0.01 |
-| ff | 100 | 102.8 | 172.8 | 10.4 | 22.7 | 1 | 112.2 | 62.3 | 107.6 | 1.0 | 0.2 | 0.01 |
-| sf | 20 | 91.5 | 154.6 | 9.3 | 21.2 | 2 | 108.9 | 61.1 | 104.5 | 0.9 | 0.2 | 0.01 |
-| sf | 100 | 91.5 | 154.6 | 9.3 | 21.2 | 2 | 108.8 | 61.1 | 104.5 | 0.9 | 0.2 | 0.01 |
-| fs | 20 | 100.5 | 162.9 | 9.3 | 18.4 | 1 | 108.8 | 59.2 | 104.0 | 0.8 | 0.5 | 0.04 |
-| fs | 100 | 100.5 | 162.9 | 9.3 | 18.4 | 1 | 108.8 | 59.2 | 104.0 | 0.8 | 0.5 | 0.04 |
+| Corner | WLEN edge, ps | Code 0 | Code 7 | Largest step | Untracked part | Calibration code | Split there | Every load halved there | Column's load halved there | RBL from VDD | Bitlines from VDD | BL against BLB | Write margin, ps |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 20 | 95.7 | 158.8 | 9.4 | 19.6 | 2 | 112.9 | 62.5 | 108.3 | 0.9 | 0.2 | 0.03 | 109 |
+| tt | 100 | 95.7 | 158.8 | 9.4 | 19.6 | 2 | 112.9 | 62.4 | 108.3 | 0.9 | 0.2 | 0.03 | 163 |
+| ss | 20 | 87.0 | 143.4 | 8.4 | 17.3 | 3 | 110.4 | 61.1 | 105.8 | 0.8 | 1.7 | 0.07 | 150 |
+| ss | 100 | 87.0 | 143.4 | 8.4 | 17.3 | 3 | 110.4 | 61.1 | 105.8 | 0.8 | 1.7 | 0.07 | 201 |
+| ff | 20 | 102.8 | 172.8 | 10.4 | 22.7 | 1 | 112.2 | 62.3 | 107.6 | 1.0 | 0.2 | 0.01 | 93 |
+| ff | 100 | 102.8 | 172.8 | 10.4 | 22.7 | 1 | 112.2 | 62.3 | 107.6 | 1.0 | 0.2 | 0.01 | 143 |
+| sf | 20 | 91.5 | 154.6 | 9.3 | 21.2 | 2 | 108.9 | 61.1 | 104.5 | 0.9 | 0.2 | 0.01 | 122 |
+| sf | 100 | 91.5 | 154.6 | 9.3 | 21.2 | 2 | 108.8 | 61.1 | 104.5 | 0.9 | 0.2 | 0.01 | 171 |
+| fs | 20 | 100.5 | 162.9 | 9.3 | 18.4 | 1 | 108.8 | 59.2 | 104.0 | 0.8 | 0.5 | 0.04 | 106 |
+| fs | 100 | 100.5 | 162.9 | 9.3 | 18.4 | 1 | 108.8 | 59.2 | 104.0 | 0.8 | 0.5 | 0.04 | 157 |
 
 | Target | Limit | Worst over corners and edges |
 |---|---|---|
@@ -134,6 +134,7 @@ Every target of the Split budget holds at all five corners and both WLEN edges, 
 | RBL at each PCHB rise | within 50 mV of VDD | 1.0 mV |
 | every bitline at each PCHB rise | within 50 mV of VDD | 1.7 mV, at ss after the write |
 | BL against BLB at each PCHB rise | within 10 mV | 0.07 mV |
+| the write done before WLEN falls | a margin above 0 ps | 93 ps at ff, 20 ps edge |
 
 The calibration code is the one hasp_strap/analysis/split.py picks from the eight splits of the design: the code whose smallest column split lies closest to 110 mV with every column inside 90 to 190 mV. The study has one column, so the smallest split is that column's. The untracked part is twice the split with every load halved, less the split, and the table gives its largest value over the eight codes. It grows with the code, because the trim load slows RBL but not the gate delays that the lead must cover.
 
