@@ -15,13 +15,14 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-CELLS := hs_bitcell hs_dummy hs_strap hs_span8x2 hs_sram16x16
+CELLS := hs_bitcell hs_dummy hs_replica hs_replica_trim hs_rbl_detect hs_strap hs_span8x2 hs_replica2x16 hs_sram16x16
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard hasp_strap/*.py hasp_strap/cells/*.py)
 
 .PHONY: all python gds netlists test pytest signoff study-sizing study-ground study-snm-positions \
 	study-runtime study-pulldown-width study-span study-write-positions study-leak study-hold \
-	study-hand study-trajectory study-retention-mismatch study-hold-settle study-read-path clean
+	study-hand study-trajectory study-retention-mismatch study-hold-settle study-read-path \
+	detector-threshold study-read-path-drawn clean
 
 all: python gds netlists
 
@@ -37,14 +38,14 @@ gds: $(GDS)
 $(GDS) &: $(SOURCES)
 	$(KLAYOUT) -zz -rd out=build/gds -r hasp_strap/build.py
 
-NETLISTS := build/netlist/hs_span8x2.spice build/netlist/hs_sram16x16.spice
+NETLISTS := build/netlist/hs_span8x2.spice build/netlist/hs_replica2x16.spice build/netlist/hs_sram16x16.spice
 
 netlists: $(NETLISTS)
 
 $(NETLISTS) &: $(SOURCES) $(VENV)/ready
 	$(PYTHON) -m hasp_strap.netlist build/netlist
 
-test: all pytest signoff
+test: all pytest detector-threshold signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
@@ -108,6 +109,28 @@ study-retention-mismatch: $(EXTRACTED) python
 study-hold-settle: $(EXTRACTED) python
 	$(PYTHON) -m hasp_strap.studies.retention settle --netlist $(EXTRACTED) \
 		--out build/study/hold_settle --table doc/studies/hold_settle.csv --jobs $(JOBS)
+
+# Drawn replica path against its schematics
+DRAWN_EXTRACTED := build/extracted/hs_replica2x16.spice build/extracted/hs_replica_trim.spice \
+	build/extracted/hs_rbl_detect.spice
+DETECTOR_TABLE ?= build/detector/threshold.csv
+
+$(DRAWN_EXTRACTED): build/extracted/%.spice: $(GDS) cells/%.spice
+	signoff extract signoff/sram16x16.toml $*
+
+detector-threshold: build/extracted/hs_rbl_detect.spice python
+	mkdir -p build/detector
+	$(PYTHON) -m hasp_strap.detector --schematic cells/hs_rbl_detect.spice \
+		--extracted build/extracted/hs_rbl_detect.spice --out build/detector --table $(DETECTOR_TABLE)
+
+# Read path at tt with the drawn replica column, trim and detector, beside a schematic run
+study-read-path-drawn: $(EXTRACTED) $(DRAWN_EXTRACTED) python
+	$(PYTHON) -m hasp_strap.studies.read_path --netlist $(EXTRACTED) --out build/study/read_path_tt \
+		--table doc/studies/read_path_tt_schematic.csv --corners tt --codes 0,7 --loads normal \
+		--jobs $(JOBS)
+	$(PYTHON) -m hasp_strap.studies.read_path --netlist $(EXTRACTED) --drawn build/extracted \
+		--out build/study/read_path_drawn --table doc/studies/read_path_drawn.csv --corners tt \
+		--codes 0,7 --loads normal --jobs $(JOBS)
 
 # Read path at schematic level on the extracted bit column
 READ_PATH_CORNERS ?= tt,ss,ff,sf,fs

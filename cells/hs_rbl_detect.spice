@@ -10,8 +10,8 @@ XGNA SEB DET GM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XGNB GM PCHB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XGPA SEB DET VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XGPB SEB PCHB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
-XSN SE SEB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XSP SE SEB VDD VDD sg13_lv_pmos w=14u l=0.13u ng=1
+XSN SE SEB VSS VSS sg13_lv_nmos w=5u l=0.13u ng=5
+XSP SE SEB VDD VDD sg13_lv_pmos w=14u l=0.13u ng=5
 
 * DONE buffer
 XB1N DETB DET VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1

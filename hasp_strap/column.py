@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 
 from hasp_strap import netlist
 from hasp_strap.rowdeck import BITS, WORDS, BenchError
+from hasp_strap.tile import spread
 
 GLOBAL = re.compile(r"(VDD|VSS|WL\d+)(__.*)?$")
 
@@ -154,13 +155,6 @@ def replica_column(extracted, column, active, cells=WORDS, scale=1.0, name="hs_r
             lines.append(f"{element} {rename(a)} {rename(b)} {scaled(value, scale)}")
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
-
-
-def spread(total, count):
-    """count indices of range(total), evenly spread and including both ends."""
-    if count == 1:
-        return [0]
-    return sorted({round(k * (total - 1) / (count - 1)) for k in range(count)})
 
 
 UNITS = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}

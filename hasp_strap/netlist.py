@@ -34,6 +34,28 @@ def span_netlist(name="hs_span8x2", columns=8, rows=2):
     return "\n".join(lines) + "\n"
 
 
+def replica_ports(words):
+    return [f"WL{w}" for w in range(words)] + ["BL", "BLB", "RBL", "RBLB", "RWL", "VDD", "VSS"]
+
+
+def replica_netlist(name="hs_replica2x16", words=16, active=tile.REPLICA_ACTIVE):
+    placed, _ = tile.replica_columns(bitcell.geometry())
+    on = tile.spread(words, active)
+    lines = header(name, "hasp_strap/tile.py")
+    lines.append(f".subckt {name} " + " ".join(replica_ports(words)))
+    for row in range(words):
+        for position, column in enumerate(placed):
+            if column.kind == "strap":
+                lines.append(f"Xstrap_r{row}_p{position} VDD VSS hs_strap")
+            elif column.kind == "replica":
+                word = "RWL" if row in on else "VSS"
+                lines.append(f"Xreplica_r{row} RBL RBLB {word} VDD VSS hs_replica")
+            else:
+                lines.append(f"Xbit_r{row} BL BLB WL{row} VDD VSS hs_bitcell")
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
+
+
 def tile_ports(bits, words):
     return ([f"WL{w}" for w in range(words)] + [f"BL{b}" for b in range(bits)]
             + [f"BLB{b}" for b in range(bits)] + ["VDD", "VSS"])
@@ -80,7 +102,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
     if args.span is None:
-        netlists = (("hs_span8x2", span_netlist()), ("hs_sram16x16", tile_netlist()))
+        netlists = (("hs_span8x2", span_netlist()), ("hs_replica2x16", replica_netlist()),
+                    ("hs_sram16x16", tile_netlist()))
     else:
         netlists = (("hs_sram16x16", with_leaf_cells(tile_netlist(span_columns=args.span))),)
     for name, text in netlists:

@@ -1,24 +1,21 @@
-"""Read-path decks: one extracted bit column with the periphery schematics and the replica path.
-
-A deck reads row A of the column, reads row B, which holds the opposite data, and writes row B
-back, each at the shortest cycle that the controller allows. The read figures come from the
-second read. An event-driven bench controller stands in for hs_ctrl and times each cycle from
-DONE. The replica bitline is the column's extracted BL wire with hs_replica cells where the
-bitcells' access devices sat, so it carries the same wire as a bit column."""
+"""Read-path decks: one extracted bit column with the periphery schematics and the replica path."""
 
 import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from hasp_strap import column, rowdeck
+from hasp_strap import column, rowdeck, tile
 
 CELLS = Path(__file__).resolve().parents[1] / "cells"
 PERIPHERY = ["hs_bl_pad", "hs_precharge", "hs_write_driver", "hs_sense_amp", "hs_out_latch",
              "hs_replica", "hs_replica_trim", "hs_rbl_detect", "hs_wlen_buffer", "hs_row_driver"]
 
+# Extracted cells that replace the replica column, trim and detector with --drawn
+DRAWN = ("hs_replica2x16", "hs_replica_trim", "hs_rbl_detect")
+
 # Active replica cells and the replica bitline's precharge instances
-REPLICA_ACTIVE = 7
+REPLICA_ACTIVE = tile.REPLICA_ACTIVE
 REPLICA_PRECHARGE = 3
 
 # Column under study and the rows read, first A and then B
@@ -133,21 +130,58 @@ class Variant:
             raise rowdeck.BenchError(f"padding scale {self.pad_scale} is outside 0 to 4")
 
 
-def load_netlists(extracted, variant, folder):
+def drawn_replica_column(text, name="hs_replica_column"):
+    """The extracted hs_replica2x16 as the bench's replica column.
+
+    Its bit column idles with every word line at VSS and both bitlines at VDD, as the right dummy
+    column beside the replica column does in the tile."""
+    match = re.search(r"^\.subckt\s+hs_replica2x16\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise rowdeck.BenchError("the drawn replica column holds no .subckt hs_replica2x16")
+    nodes = []
+    for port in match.group(1).split():
+        if re.fullmatch(r"WL\d+", port):
+            nodes.append("VSS")
+        elif port in ("BL", "BLB"):
+            nodes.append("VDD")
+        elif port in ("RBL", "RBLB", "RWL", "VDD", "VSS"):
+            nodes.append(port)
+        else:
+            raise rowdeck.BenchError(f"the drawn replica column has an unknown port {port}")
+    missing = {"RBL", "RBLB", "RWL", "VDD", "VSS"} - set(nodes)
+    if missing:
+        raise rowdeck.BenchError(f"the drawn replica column has no port {', '.join(sorted(missing))}")
+    return "\n".join([f".subckt {name} RBL RBLB RWL VDD VSS",
+                      "Xdrawn " + " ".join(nodes) + " hs_replica2x16", f".ends {name}"]) + "\n"
+
+
+def load_netlists(extracted, variant, folder, drawn=None):
     """Write the column slice, the replica column and any scaled schematics; returns the includes.
 
     The halved load takes half of every load on the replica bitline: 8 replica cells on the wire
     at half its R and C, half the padding and half of each trim unit. The column's halved load
-    takes the first two only."""
+    takes the first two only. With drawn, a folder of extracted netlists, the drawn replica
+    column, trim and detector replace their schematics, at the design's own load."""
     variant.check()
     folder = Path(folder)
     slice_text, _ = column.slice_column(extracted, COLUMN, ROWS)
-    if variant.load == "normal":
+    paths = {}
+    if drawn:
+        if variant.load != "normal" or variant.active != REPLICA_ACTIVE or variant.pad_scale != 1:
+            raise rowdeck.BenchError("the drawn replica path runs only at the design's own load")
+        paths = {name: Path(drawn) / f"{name}.spice" for name in DRAWN}
+        for path in paths.values():
+            if not path.is_file():
+                raise rowdeck.BenchError(f"{path}: no such file")
+        replica = drawn_replica_column(paths["hs_replica2x16"].read_text())
+    elif variant.load == "normal":
         replica = column.replica_column(extracted, COLUMN, variant.active)
     else:
         replica = column.replica_column(extracted, COLUMN, variant.active, cells=8, scale=0.5)
     (folder / "column.spice").write_text(slice_text + replica)
-    includes = [f".include {schematic(name)}" for name in PERIPHERY]
+    includes = [f".include {paths.get(name) or schematic(name)}" for name in PERIPHERY]
+    if drawn:
+        includes.append(f".include {paths['hs_replica2x16']}")
     half = 0.5 if variant.load == "halved" else 1.0
     roles = {"bitline_pad": ("hs_bl_pad", variant.pad_scale),
              "replica_pad": ("hs_bl_pad", variant.pad_scale * half),

@@ -1,11 +1,14 @@
-"""hs_sram16x16: the strapped bitcell array with its dummy ring and Metal4 power grid."""
+"""hs_sram16x16: the strapped bitcell array with its dummy ring and Metal4 power grid.
+
+The same floorplan draws hs_span8x2 and hs_replica2x16, the small arrays that hold the tapless
+cells between hs_strap taps."""
 
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from hasp_strap import devices, tech
-from hasp_strap.cells import bitcell, strap
+from hasp_strap.cells import bitcell, replica, strap
 
 GRID_BAR = 0.80                 # height of the Metal4 VSS and VDD bars
 GRID_EDGE = 0.20                # bar to the block edge
@@ -13,10 +16,15 @@ STACK_REACH = 1.15              # Metal3 bar each side of a VDD line, clear of t
 STACK_OFFSETS = (-0.90, -0.45, 0.45, 0.90)     # Via2 and Via3 cuts, clear of the strap's Via1
 WIDE_SPACE = 0.50               # Metal4 line end to the other net's bar
 
+# Replica cells on the replica word line, spread over the column with both ends included
+REPLICA_ACTIVE = 7
+REPLICA_WORD_LINE_OFFSET = 0.70     # Via3 and the Metal4 replica word line, right of the cell's centre
+REPLICA_WORD_LINE_WIDTH = 0.30
+
 
 @dataclass(frozen=True)
 class Column:
-    kind: str           # "bit", "dummy" or "strap"
+    kind: str           # "bit", "dummy", "replica" or "strap"
     x: float
     mirrored: bool
     index: int = -1     # bit column number, or 0 and 1 for the left and right dummy
@@ -105,8 +113,9 @@ def vdd_lines(placed_rows, g):
 def place_cells(cell, children, placed_columns, placed_rows):
     for row in placed_rows:
         for column in placed_columns:
-            kind = "strap" if column.kind == "strap" else (
-                "bit" if column.kind == "bit" and row.kind == "bit" else "dummy")
+            kind = column.kind
+            if kind in ("bit", "replica") and row.kind == "dummy":
+                kind = "dummy"
             child, width, height = children[kind]
             place(cell, child, column, row, width, height)
 
@@ -173,13 +182,18 @@ def power_grid(layout, cell, placed_columns, placed_rows, g, total_width, total_
     devices.pin(layout, cell, "Metal4", "VDD", 0, vdd_bar[0], total_width, vdd_bar[1])
 
 
-def draw_children(layout, access_length, pullup_length):
-    """The bitcell, dummy and strap cells with their pitches, by column kind, and the geometry."""
+def draw_children(layout, access_length, pullup_length, kinds=("bit", "dummy", "strap")):
+    """The cells of the given column kinds with their pitches, and the geometry."""
     bit, g = bitcell.draw(layout, "hs_bitcell", access_length, pullup_length)
-    dummy, _ = bitcell.draw(layout, "hs_dummy", access_length, pullup_length, dummy=True)
-    tap_column = strap.draw(layout, g)
-    children = {"bit": (bit, g.width, g.height), "dummy": (dummy, g.width, g.height),
-                "strap": (tap_column, strap.width(), g.height)}
+    children = {"bit": (bit, g.width, g.height)}
+    if "dummy" in kinds:
+        dummy, _ = bitcell.draw(layout, "hs_dummy", access_length, pullup_length, dummy=True)
+        children["dummy"] = (dummy, g.width, g.height)
+    if "replica" in kinds:
+        replica_cell, _ = replica.draw(layout)
+        children["replica"] = (replica_cell, g.width, g.height)
+    if "strap" in kinds:
+        children["strap"] = (strap.draw(layout, g), strap.width(), g.height)
     return children, g
 
 
@@ -195,4 +209,80 @@ def draw(layout, name="hs_sram16x16", bits=16, words=16, span=8,
     tie_dummy_bitlines(layout, cell, placed_columns, placed_rows, g)
     power_grid(layout, cell, placed_columns, placed_rows, g, total_width, total_height)
     devices.box(layout, cell, "prBoundary", 0, 0, total_width, total_height)
+    return cell
+
+
+def spread(total, count):
+    """count indices of range(total), evenly spread and including both ends."""
+    if count == 1:
+        return [0]
+    return sorted({round(k * (total - 1) / (count - 1)) for k in range(count)})
+
+
+def replica_columns(g):
+    """Strap, the replica column, one bit column and a strap.
+
+    The replica column is mirrored, as the first column after a strap is in the tile, so that it
+    meets a strap on one side and an unmirrored cell on the other, as it meets the right dummy
+    column there."""
+    strap_width = strap.width()
+    placed = [Column("strap", 0.0, False), Column("replica", strap_width, True),
+              Column("bit", strap_width + g.width, False, 0),
+              Column("strap", strap_width + 2 * g.width, False)]
+    return placed, round(2 * (strap_width + g.width), 6)
+
+
+def replica_word_line_x(column, g):
+    return column.x + g.width / 2 + REPLICA_WORD_LINE_OFFSET
+
+
+def wire_replica_rows(layout, cell, column, placed_rows, g, active_rows, height):
+    """Active rows go up through Via3 to the Metal4 replica word line, the others to VSS.
+
+    An inactive row's word-line contact is tied down to its ground line in Metal1, as in
+    hs_dummy."""
+    x = replica_word_line_x(column, g)
+    centre = column.x + g.width / 2
+    half = REPLICA_WORD_LINE_WIDTH / 2
+    for row in placed_rows:
+        y = word_line_y(row, g)
+        if row.index in active_rows:
+            devices.via(layout, cell, 3, x, y, vertical_endcap=False)
+            continue
+        ground = row.y + g.height if row.mirrored else row.y
+        devices.box(layout, cell, "Metal1", centre - 0.08, min(ground, y), centre + 0.08,
+                    max(ground, y))
+    devices.box(layout, cell, "Metal4", x - half, 0, x + half, height)
+    devices.pin(layout, cell, "Metal4", "RWL", x - half, height - 0.5, x + half, height - 0.1)
+
+
+def label_replica_columns(layout, cell, placed_columns, placed_rows, g, height):
+    y = height / 2
+    for column in placed_columns:
+        if column.kind == "strap":
+            vss, vdd = strap.strap_x(strap.width())
+            devices.label(layout, cell, "Metal2", "VSS", column.x + sum(vss) / 2, y)
+            devices.label(layout, cell, "Metal2", "VDD", column.x + sum(vdd) / 2, y)
+            continue
+        names = ("RBL", "RBLB") if column.kind == "replica" else ("BL", "BLB")
+        for name, x in zip(names, bitline_x(column, g)):
+            devices.label(layout, cell, "Metal2", name, x, y)
+        if column.kind == "bit":
+            for row in placed_rows:
+                devices.label(layout, cell, "Metal3", f"WL{row.index}", column.x + 0.3,
+                              word_line_y(row, g))
+
+
+def draw_replica(layout, name="hs_replica2x16", words=16, active=REPLICA_ACTIVE):
+    """The replica column between two straps with one bit column beside it, without dummy rows."""
+    cell = layout.create_cell(name)
+    children, g = draw_children(layout, bitcell.ACCESS_LENGTH, bitcell.PULLUP_LENGTH,
+                                kinds=("bit", "replica", "strap"))
+    placed_columns, width = replica_columns(g)
+    placed_rows, height = rows(words, g, dummy_rows=False)
+    place_cells(cell, children, placed_columns, placed_rows)
+    replica_column = next(c for c in placed_columns if c.kind == "replica")
+    wire_replica_rows(layout, cell, replica_column, placed_rows, g, spread(words, active), height)
+    label_replica_columns(layout, cell, placed_columns, placed_rows, g, height)
+    devices.box(layout, cell, "prBoundary", 0, 0, width, height)
     return cell

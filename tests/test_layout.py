@@ -5,7 +5,7 @@ import pathlib
 import pytest
 
 from hasp_strap import ground, netlist, tile
-from hasp_strap.cells import bitcell, span, strap
+from hasp_strap.cells import bitcell, replica, span, strap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -112,3 +112,37 @@ def test_tile_netlist_counts_and_committed_copy():
     assert sum(line.endswith(" hs_strap") for line in lines) == 3 * 18
     assert "Xbit_r15_c15 BL15 BLB15 WL15 VDD VSS hs_bitcell" in lines
     assert (ROOT / "cells" / "hs_sram16x16.spice").read_text() == text
+
+
+def test_replica_floorplan_by_hand():
+    g = bitcell.geometry()
+    placed, width = tile.replica_columns(g)
+    assert [(c.kind, c.mirrored) for c in placed] == [
+        ("strap", False), ("replica", True), ("bit", False), ("strap", False)]
+    # two straps of 1.72 um and two columns of 2.67 um
+    assert width == pytest.approx(2 * 1.72 + 2 * 2.67)
+    assert [c.x for c in placed] == pytest.approx([0, 1.72, 4.39, 7.06])
+
+
+def test_replica_word_line_lands_inside_the_inset_line():
+    # the Via3 pad, 0.19 um with 0.05 um endcaps, lies on the replica's Metal3, which stops
+    # 0.25 um inside each cell edge
+    g = bitcell.geometry()
+    replica_column = tile.replica_columns(g)[0][1]
+    x = tile.replica_word_line_x(replica_column, g) - replica_column.x
+    assert x + 0.095 + 0.05 <= g.width - replica.WORD_LINE_INSET
+    assert x - 0.095 - 0.05 > g.width / 2 + 0.1
+
+
+def test_replica_netlist_counts_and_committed_copy():
+    text = netlist.replica_netlist()
+    lines = text.splitlines()
+    assert sum(line.endswith(" hs_bitcell") for line in lines) == 16
+    assert sum(line.endswith(" hs_strap") for line in lines) == 32
+    active = [int(line.split()[0][len("Xreplica_r"):]) for line in lines
+              if line.endswith(" hs_replica") and " RWL " in line]
+    tied = [line for line in lines if line.endswith(" hs_replica") and " RBLB VSS " in line]
+    assert active == [0, 2, 5, 8, 10, 12, 15]
+    assert len(tied) == 16 - 7
+    assert (ROOT / "cells" / "hs_replica2x16.spice").read_text() == text
+

@@ -105,6 +105,51 @@ def test_replica_column_refuses_counts_that_do_not_fit(active, cells):
         column.replica_column(extracted(), 3, active, cells=cells)
 
 
+DRAWN_PORTS = " ".join([f"WL{w}" for w in range(16)] + ["BL", "BLB", "RBL", "RBLB", "RWL", "VDD", "VSS"])
+
+
+def test_drawn_replica_column_idles_its_bit_column():
+    text = readpath.drawn_replica_column(f".subckt hs_replica2x16 {DRAWN_PORTS}\n.ends\n")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt hs_replica_column RBL RBLB RWL VDD VSS"
+    assert lines[1] == "Xdrawn " + " ".join(["VSS"] * 16 + ["VDD", "VDD", "RBL", "RBLB", "RWL",
+                                                           "VDD", "VSS"]) + " hs_replica2x16"
+
+
+@pytest.mark.parametrize("text, message", [
+    (".subckt hs_replica_column RBL RBLB RWL VDD VSS\n", "no .subckt hs_replica2x16"),
+    (f".subckt hs_replica2x16 {DRAWN_PORTS} EXTRA\n", "unknown port EXTRA"),
+    (".subckt hs_replica2x16 WL0 BL BLB RBL RWL VDD VSS\n", "no port RBLB")])
+def test_garbled_drawn_replica_column_fails(text, message):
+    with pytest.raises(rowdeck.BenchError, match=message):
+        readpath.drawn_replica_column(text)
+
+
+@pytest.mark.parametrize("variant", [readpath.Variant(load="halved"), readpath.Variant(active=6),
+                                     readpath.Variant(pad_scale=1.25)])
+def test_drawn_path_runs_only_at_the_designs_load(tmp_path, variant):
+    with pytest.raises(rowdeck.BenchError, match="design's own load"):
+        readpath.load_netlists(extracted(), variant, tmp_path, drawn=tmp_path)
+
+
+def test_drawn_path_needs_every_netlist(tmp_path):
+    (tmp_path / "hs_replica2x16.spice").write_text(f".subckt hs_replica2x16 {DRAWN_PORTS}\n")
+    (tmp_path / "hs_rbl_detect.spice").write_text("")
+    with pytest.raises(rowdeck.BenchError, match="hs_replica_trim.spice: no such file"):
+        readpath.load_netlists(extracted(), readpath.Variant(), tmp_path, drawn=tmp_path)
+
+
+def test_drawn_path_replaces_the_schematics(tmp_path):
+    for name in readpath.DRAWN:
+        (tmp_path / f"{name}.spice").write_text(f".subckt hs_replica2x16 {DRAWN_PORTS}\n")
+    includes, _ = readpath.load_netlists(extracted(), readpath.Variant(), tmp_path, drawn=tmp_path)
+    for name in readpath.DRAWN:
+        assert f".include {tmp_path / name}.spice" in includes
+    assert not any(line.endswith(("cells/hs_replica_trim.spice", "cells/hs_rbl_detect.spice"))
+                   for line in includes)
+    assert "Xdrawn " in (tmp_path / "column.spice").read_text()
+
+
 def test_spread_keeps_both_ends():
     assert column.spread(16, 7) == [0, 2, 5, 8, 10, 12, 15]
     assert column.spread(16, 1) == [0]

@@ -196,7 +196,8 @@ def cross_couple(paint, g, layout, cell):
             paint.one("Metal1", left, bottom, right, top)
 
 
-def word_line(paint, g, layout, cell, dummy):
+def word_line(paint, g, layout, cell, dummy, inset=0.0):
+    """Poly bar, contact and the Metal3 line, which runs inset from both cell edges."""
     centre, y = g.width / 2, g.strap_y
     bar_top = g.nmos_bottom - ENDCAP_NARROW
     paint.one("GatPoly", g.access_gate[0], bar_top - tech.POLY_WIDTH,
@@ -210,7 +211,7 @@ def word_line(paint, g, layout, cell, dummy):
     devices.via(layout, cell, 1, centre, y)
     paint.one("Metal2", centre - 0.1, y - STRAP_M1_HALF, centre + 0.1, y - STRAP_M1_HALF + 0.73)
     devices.via(layout, cell, 2, centre, y)
-    paint.one("Metal3", 0, y - 0.15, g.width, y + 0.15)
+    paint.one("Metal3", inset, y - 0.15, g.width - inset, y + 0.15)
 
 
 def bitlines(paint, g, layout, cell):
@@ -239,22 +240,27 @@ def wells(paint, g):
     paint.one("pSD", -implant, g.pmos_bottom - 0.225, g.width + implant, g.height)
 
 
-def tie_storage_nodes(paint, g):
-    """Dummy: Q to the ground line and QB to the VDD line, so the cell never switches."""
+def tie_q_low(paint, g):
     q = g.q_metal
     paint.one("Metal1", q[0], 0, q[1], g.nmos_bottom + 0.02)
+
+
+def tie_qb_high(paint, g):
     drain = g.mirror(*g.pmos_drain_metal)
     paint.one("Metal1", drain[0], g.pmos_bottom + HEAD - 0.02, drain[1], g.height)
 
 
-def pins(layout, cell, g, dummy):
+def pins(layout, cell, g, names=("BL", "BLB", "WL"), word_x=0.1):
+    """Bitlines, the word line unless names has none, supplies, well and substrate."""
     width, height = g.width, g.height
     x = g.bitline_x
     mid = g.pmos_bottom - 0.5
-    devices.pin(layout, cell, "Metal2", "BL", x - 0.1, mid - 0.1, x + 0.1, mid + 0.1)
-    devices.pin(layout, cell, "Metal2", "BLB", width - x - 0.1, mid - 0.1, width - x + 0.1, mid + 0.1)
-    if not dummy:
-        devices.pin(layout, cell, "Metal3", "WL", 0.1, g.strap_y - 0.1, 0.3, g.strap_y + 0.1)
+    devices.pin(layout, cell, "Metal2", names[0], x - 0.1, mid - 0.1, x + 0.1, mid + 0.1)
+    devices.pin(layout, cell, "Metal2", names[1], width - x - 0.1, mid - 0.1, width - x + 0.1,
+                mid + 0.1)
+    if len(names) > 2:
+        devices.pin(layout, cell, "Metal3", names[2], word_x, g.strap_y - 0.1, word_x + 0.2,
+                    g.strap_y + 0.1)
     devices.pin(layout, cell, "Metal1", "VSS", 0.4, 0, 0.6, SUPPLY)
     devices.pin(layout, cell, "Metal1", "VDD", 0.4, height - SUPPLY, 0.6, height)
     well_pin(layout, cell, width / 2, height - 0.1)
@@ -275,20 +281,29 @@ def substrate_pin(layout, cell, x, y):
         db.Text("VSS", db.Trans(devices.um(x), devices.um(y))))
 
 
-def draw(layout, name="hs_bitcell", access_length=ACCESS_LENGTH, pullup_length=PULLUP_LENGTH,
-         dummy=False):
-    g = geometry(access_length, pullup_length)
+def start(layout, name, g):
+    """The cell with everything but its word line, storage-node ties and pins."""
     cell = layout.create_cell(name)
     paint = Painter(layout, cell, g)
     place_transistors(layout, paint, g)
     connect_inverter_gates(paint, g)
     cross_couple(paint, g, layout, cell)
-    word_line(paint, g, layout, cell, dummy)
     bitlines(paint, g, layout, cell)
     supplies(paint, g)
     wells(paint, g)
-    if dummy:
-        tie_storage_nodes(paint, g)
     paint.one("prBoundary", 0, 0, g.width, g.height)
-    pins(layout, cell, g, dummy)
+    return cell, paint
+
+
+def draw(layout, name="hs_bitcell", access_length=ACCESS_LENGTH, pullup_length=PULLUP_LENGTH,
+         dummy=False):
+    g = geometry(access_length, pullup_length)
+    cell, paint = start(layout, name, g)
+    word_line(paint, g, layout, cell, dummy)
+    if dummy:
+        tie_q_low(paint, g)
+        tie_qb_high(paint, g)
+        pins(layout, cell, g, names=("BL", "BLB"))
+    else:
+        pins(layout, cell, g)
     return cell, g

@@ -79,11 +79,13 @@ def parse_figures(text, case):
     return figures
 
 
-def run_case(case, netlist, out):
+def run_case(case, netlist, out, drawn=None):
     command = [sys.executable, str(BENCH), "--corner", case.corner, "--netlist", str(netlist),
                "--out", str(case.folder(out)), "--code", str(case.code), "--load", case.load,
                "--wlen-edge", f"{case.wlen_edge_ps:g}", "--active", str(case.active),
                "--pad-scale", f"{case.pad_scale:g}"] + ([] if case.write else ["--no-write"])
+    if drawn:
+        command += ["--drawn", str(drawn)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise RuntimeError(f"{case}: {result.stderr.strip()}")
@@ -242,6 +244,8 @@ def main(argv=None):
     parser.add_argument("--loads", default=",".join(readpath.LOADS))
     parser.add_argument("--levers", action="store_true",
                         help="also run k and the padding one step either side of the design")
+    parser.add_argument("--drawn", help="folder of the extracted replica column, trim and "
+                        "detector, which replace their schematics")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
     command = "python3 -m hasp_strap.studies.read_path " + " ".join(
@@ -260,7 +264,8 @@ def main(argv=None):
     # slow corners first, so that the last runs to finish are short ones
     order = sorted(range(len(todo)), key=lambda k: SUBMIT_ORDER.get(todo[k].corner, 0))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {k: pool.submit(run_case, todo[k], args.netlist, args.out) for k in order}
+        futures = {k: pool.submit(run_case, todo[k], args.netlist, args.out, args.drawn)
+                   for k in order}
         try:
             rows = list(zip(todo, gather([futures[k] for k in range(len(todo))])))
         except RuntimeError as err:
