@@ -169,7 +169,7 @@ def load_netlists(extracted, variant, folder, drawn=None):
     if drawn:
         if variant.load != "normal" or variant.active != REPLICA_ACTIVE or variant.pad_scale != 1:
             raise rowdeck.BenchError("the drawn replica path runs only at the design's own load")
-        paths = {name: Path(drawn) / f"{name}.spice" for name in DRAWN}
+        paths = {name: Path(drawn).resolve() / f"{name}.spice" for name in DRAWN}
         for path in paths.values():
             if not path.is_file():
                 raise rowdeck.BenchError(f"{path}: no such file")

@@ -139,12 +139,15 @@ def test_drawn_path_needs_every_netlist(tmp_path):
         readpath.load_netlists(extracted(), readpath.Variant(), tmp_path, drawn=tmp_path)
 
 
-def test_drawn_path_replaces_the_schematics(tmp_path):
+def test_drawn_path_replaces_the_schematics(tmp_path, monkeypatch):
+    # ngspice runs in the run folder, so a drawn folder given relative must be included absolute
+    (tmp_path / "drawn").mkdir()
     for name in readpath.DRAWN:
-        (tmp_path / f"{name}.spice").write_text(f".subckt hs_replica2x16 {DRAWN_PORTS}\n")
-    includes, _ = readpath.load_netlists(extracted(), readpath.Variant(), tmp_path, drawn=tmp_path)
+        (tmp_path / "drawn" / f"{name}.spice").write_text(f".subckt hs_replica2x16 {DRAWN_PORTS}\n")
+    monkeypatch.chdir(tmp_path)
+    includes, _ = readpath.load_netlists(extracted(), readpath.Variant(), tmp_path, drawn="drawn")
     for name in readpath.DRAWN:
-        assert f".include {tmp_path / name}.spice" in includes
+        assert f".include {tmp_path / 'drawn' / name}.spice" in includes
     assert not any(line.endswith(("cells/hs_replica_trim.spice", "cells/hs_rbl_detect.spice"))
                    for line in includes)
     assert "Xdrawn " in (tmp_path / "column.spice").read_text()
