@@ -1,4 +1,4 @@
-* hs_replica_trim: switched replica bitline load of 1, 2 and 4 units, hand-written schematic
+* hs_replica_trim: switched replica bitline load of 1, 2 and 4 units and a fixed load, hand-written schematic
 * A unit is a gate capacitor behind a PMOS switch. The switch passes the whole precharge level,
 * and it stays on down to a threshold above VSS, below the detector's switching point.
 .subckt hs_replica_trim RBL TRIM0 TRIM1 TRIM2 VDD VSS
@@ -10,6 +10,9 @@ XI1N T1B TRIM1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI1P T1B TRIM1 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XI2N T2B TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI2P T2B TRIM2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+
+* fixed load, which puts code 0 inside its window at every corner
+XCF VSS RBL VSS VSS sg13_lv_nmos w=1u l=0.8u ng=1
 
 * TRIM0, one unit
 XS0 RBL T0B L0 VDD sg13_lv_pmos w=1u l=0.13u ng=1

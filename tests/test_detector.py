@@ -129,3 +129,12 @@ def test_measure_with_a_relative_folder(tmp_path, monkeypatch):
     schematic = REPO / "cells" / "hs_rbl_detect.spice"
     row = detector.measure("fast", {"schematic": schematic, "extracted": schematic}, "runs")
     assert row.difference_mv == 0
+
+
+def test_netlist_without_the_detector_node_fails(tmp_path):
+    schematic = REPO / "cells" / "hs_rbl_detect.spice"
+    renamed = tmp_path / "renamed.spice"
+    renamed.write_text(schematic.read_text().replace(" DET ", " DX ").replace(" DET\n", " DX\n"))
+    assert " DET " not in renamed.read_text()
+    with pytest.raises(rowdeck.BenchError):
+        detector.measure("typical", {"schematic": schematic, "extracted": renamed}, tmp_path)

@@ -4,7 +4,6 @@ from hasp_strap import devices, tech
 
 WIDTH = 5.34                    # two bitcell column pitches
 PITCH = 0.51                    # finger pitch of the kit's nmos and pmos PCells
-GAP = 0.21                      # Activ space between neighbouring devices
 RAIL = 0.30
 PAD = 0.30                      # poly pad around one contact
 TRACK = 0.29                    # Metal1 height of a Via1 pad with its endcaps
