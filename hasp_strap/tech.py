@@ -58,6 +58,8 @@ NWELL_TO_NACTIV = 0.31             # NW.d (5.1)
 NWELL_OVER_NTIE = 0.24             # NW.e (5.1)
 
 PSD_OVER_PACTIV_NWELL = 0.18       # pSD.c (5.10)
+PSD_OVER_PACTIV = 0.03             # pSD.c1 (5.10)
+PSD_TO_NACTIV = 0.18               # pSD.d (5.10)
 PSD_TO_NACTIV_NWELL = 0.03         # pSD.d1 (5.10)
 
 

@@ -9,6 +9,7 @@ SWITCH_WIDTH = 1.0
 SWITCH_LENGTH = 0.13
 CAPACITOR_WIDTH = 1.0
 CAPACITOR_LENGTH = 1.35
+FIXED_LOAD_LENGTH = 0.8
 INVERTER_NMOS_WIDTH = 0.3
 INVERTER_PMOS_WIDTH = 0.6
 INVERTER_LENGTH = 0.13
@@ -42,10 +43,7 @@ TIE_X = 4.80
 TIE_WIDTH = 0.50
 HEIGHT = 9.67
 
-# Substrate tie above the right stack, on the right spine
-TAP = 0.78
-TAP_CORNER = (4.40, 6.30)
-TAP_METAL = (0.14, 0.09, 0.69)  # left edge, bottom and top of the ptap1's Metal1
+TAP_LENGTH = 0.78               # two rows of contacts
 
 
 def capacitor_gate_centre(row):
@@ -79,31 +77,57 @@ def poly_contact(layout, cell, x, y):
     contact_metal(layout, cell, x, y)
 
 
+def place_gate_capacitor(layout, cell, device, left, bottom, length, side, contact_y=None):
+    """One capacitor, Activ running upwards, gate pad towards the switches; returns its gate contact.
+
+    The contact sits halfway up the gate unless contact_y is given."""
+    devices.place(cell, device, left + CAPACITOR_WIDTH, bottom, rotation=1)
+    gate_bottom = bottom + GATE_OFFSET
+    reach = CONT_ON_POLY_TO_ACTIV + tech.CONT_SIZE + tech.POLY_OVER_CONT
+    if side == 0:
+        pad = (left + CAPACITOR_WIDTH, left + CAPACITOR_WIDTH + reach)
+        x = left + CAPACITOR_WIDTH + CONT_ON_POLY_TO_ACTIV + tech.CONT_SIZE / 2
+    else:
+        pad = (left - reach, left)
+        x = left - CONT_ON_POLY_TO_ACTIV - tech.CONT_SIZE / 2
+    devices.box(layout, cell, "GatPoly", pad[0], gate_bottom, pad[1], gate_bottom + length)
+    y = gate_bottom + length / 2 if contact_y is None else contact_y
+    contact(layout, cell, x, y)
+    contact_metal(layout, cell, x, y)
+    return x, y
+
+
 def place_capacitors(layout, cell):
-    """Capacitor Activ runs upwards; returns each unit's gate contact as (x, y)."""
+    """Returns each unit's gate contact as (x, y), and the names in each stack from the bottom."""
     capacitor = devices.mosfet(layout, "nmos", CAPACITOR_WIDTH, CAPACITOR_LENGTH)
     gates = {}
     stacks = (["L2A", "L2C", "L1A", "L0"], ["L2B", "L2D", "L1B"])
     for side, (left, names) in enumerate(zip(CAPACITOR_LEFT, stacks)):
         for row, name in enumerate(names):
             bottom = CAPACITOR_BOTTOM + row * CAPACITOR_PITCH
-            devices.place(cell, capacitor, left + CAPACITOR_WIDTH, bottom, rotation=1)
-            gate_bottom = bottom + GATE_OFFSET
-            gate_top = gate_bottom + CAPACITOR_LENGTH
-            reach = CONT_ON_POLY_TO_ACTIV + tech.CONT_SIZE + tech.POLY_OVER_CONT
-            # gate pad towards the switches
-            if side == 0:
-                pad = (left + CAPACITOR_WIDTH, left + CAPACITOR_WIDTH + reach)
-                x = left + CAPACITOR_WIDTH + CONT_ON_POLY_TO_ACTIV + tech.CONT_SIZE / 2
-            else:
-                pad = (left - reach, left)
-                x = left - CONT_ON_POLY_TO_ACTIV - tech.CONT_SIZE / 2
-            devices.box(layout, cell, "GatPoly", pad[0], gate_bottom, pad[1], gate_top)
-            y = capacitor_gate_centre(row)
-            contact(layout, cell, x, y)
-            contact_metal(layout, cell, x, y)
-            gates[name] = (x, y)
+            gates[name] = place_gate_capacitor(layout, cell, capacitor, left, bottom,
+                                               CAPACITOR_LENGTH, side)
     return gates, stacks
+
+
+def place_fixed_load(layout, cell, stacks):
+    """The fixed load tops the right stack; returns the top of its Activ.
+
+    Its gate contact sits level with the single TRIM0 switch, so a Metal1 strap reaches that
+    switch's drain column, which is RBL."""
+    load = devices.mosfet(layout, "nmos", CAPACITOR_WIDTH, FIXED_LOAD_LENGTH)
+    bottom = CAPACITOR_BOTTOM + len(stacks[1]) * CAPACITOR_PITCH
+
+    # Contact the gate at its top, so that the strap meets the drain column alongside the RBL
+    # via's Metal1. Halfway up, it would leave an M1.b notch under that via.
+    gate_top = bottom + GATE_OFFSET + FIXED_LOAD_LENGTH
+    contact_y = gate_top - tech.POLY_OVER_CONT - tech.CONT_SIZE / 2
+    x, y = place_gate_capacitor(layout, cell, load, CAPACITOR_LEFT[1], bottom, FIXED_LOAD_LENGTH, 1,
+                                contact_y)
+    _, drain, _ = track_x()
+    half = tech.CONT_SIZE / 2
+    devices.box(layout, cell, "Metal1", drain - half, y - half, x, y + half)
+    return bottom + 2 * GATE_OFFSET + FIXED_LOAD_LENGTH
 
 
 def tie_capacitors_to_ground(layout, cell, stacks):
@@ -285,16 +309,16 @@ def wire_inverters(layout, cell, inverters, switch_gates, stacks):
     devices.box(layout, cell, "Metal1", x, row - half, drain2, row + half)
 
 
-def supplies(layout, cell):
+def supplies(layout, cell, load_top):
     devices.pin(layout, cell, "Metal1", "VSS", 0, 0, WIDTH, RAIL)
     devices.pin(layout, cell, "Metal1", "VDD", 0, HEIGHT - RAIL, WIDTH, HEIGHT)
 
-    ptap = devices.ptap(layout, TAP, TAP)
-    x, y = TAP_CORNER
-    devices.place(cell, ptap, x, y)
+    # Substrate tie above the fixed load, out to the spine's outer edge
+    clearance = tech.PSD_TO_NACTIV + tech.PSD_OVER_PACTIV
+    x = INVERTER_LEFT[2] + INVERTER_ACTIV + clearance
+    y = load_top + clearance
     spine_right = CAPACITOR_LEFT[1] + CAPACITOR_WIDTH + SPINE
-    left, bottom, top = TAP_METAL
-    devices.box(layout, cell, "Metal1", x + left, y + bottom, spine_right, y + top)
+    devices.place(cell, devices.ptap(layout, spine_right - x, TAP_LENGTH), x, y)
 
     tie_y = INVERTER_PMOS_BOTTOM + INVERTER_PMOS_WIDTH / 2
     devices.well_tie(layout, cell, TIE_X, tie_y, TIE_WIDTH, 1)
@@ -334,10 +358,11 @@ def draw(layout, name="hs_replica_trim"):
     left_source, right_source, bottoms = place_switches(layout, cell)
     switch_gates = join_switch_gates(layout, cell, bottoms)
     wire_units(layout, cell, gates, stacks, (left_source, right_source))
+    load_top = place_fixed_load(layout, cell, stacks)
     bitline(layout, cell, bottoms)
     inverters = place_inverters(layout, cell)
     wire_inverters(layout, cell, inverters, switch_gates, stacks)
-    supplies(layout, cell)
+    supplies(layout, cell, load_top)
     wells(layout, cell, bottoms)
     devices.box(layout, cell, "prBoundary", 0, 0, WIDTH, HEIGHT)
     pins(layout, cell, inverters)
