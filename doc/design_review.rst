@@ -39,9 +39,14 @@ names the bench and the document that cover the case.
      - Partly built: ``make study-read-path`` runs the schematic read path
        on an extracted bit column at codes 0 to 7, at tt, ss, ff, sf and fs
        and WLEN edges of 20 ps and 100 ps, and prints split_mv. With 120 fF
-       of padding, k = 7 and a lead of 114 to 274 ps, code 0 gives 87.0 to
-       102.8 mV and code 7 143.4 to 172.8 mV (doc/read_path.md). Not built
-       yet: the sense bench on the extracted tile.
+       of padding, k = 7, a lead of 114 to 274 ps and a fixed replica load
+       of 1.0 x 0.8 um, code 0 gives 89.0 to 105.5 mV and code 7 145.6 to
+       175.6 mV (doc/read_path.md). The fixed load was added when the SE
+       inverter, drawn in five fingers, had taken code 0 at ss to 83.0 mV.
+       With the drawn replica column, trim and detector at tt the split
+       moves by +0.5 mV at code 0 and -1.7 mV at code 7. Not built yet: the
+       trim sweep on the whole drawn read path and the sense bench on the
+       extracted tile.
    * - R2
      - Halving the replica load shortens only the tracked part of the
        split, so from a calibrated 130 mV the split falls only to 84 to
@@ -54,8 +59,8 @@ names the bench and the document that cover the case.
        is weakened.
      - Partly built: the read-path study prints the split with every load
        on the replica bitline halved at every code, corner and WLEN edge.
-       At the code that hasp_strap/analysis/split.py picks it is 59.2 to
-       62.5 mV, and the untracked part is at most 22.7 mV
+       At the code that hasp_strap/analysis/split.py picks it is 56.2 to
+       60.6 mV, and the untracked part is at most 18.7 mV
        (doc/read_path.md). Not built yet: the [[fault]] run of
        replica_load_halved with the committed codes at three corners.
    * - R3
@@ -95,7 +100,7 @@ names the bench and the document that cover the case.
        10% of the replica load moves the split by about 8 mV). Calibration
        fails and says so when no code fits.
      - Partly built: the read-path study runs every code and gives steps
-       of 7.6 to 10.4 mV, each upwards, at tt, ss, ff, sf and fs from
+       of 7.7 to 10.3 mV, each upwards, at tt, ss, ff, sf and fs from
        switched replica load (doc/read_path.md). hasp_strap/analysis/split.py
        judges the step and the monotonicity and picks the calibration code,
        and its tests include no fitting code and codes that straddle the
@@ -121,7 +126,12 @@ names the bench and the document that cover the case.
        hs_sram16x16 passes drc on every rule, LU.a and LU.b included. The
        project's own latch-up check and its planted cases were dropped by
        R13, because signoff's drc measures LU.a and LU.b with the kit's
-       deck. Not built yet: drc of hs_replica and the periphery.
+       deck. hs_replica keeps LU.a and LU.b open as the same kind of
+       pending rows, and hs_replica2x16, its column of 16 cells between
+       hs_strap taps with a bit column beside it, passes every rule.
+       hs_replica_trim and hs_rbl_detect carry a ptap1 and an N+ well tie
+       of their own and pass every rule alone. Not built yet: drc of the
+       rest of the periphery.
    * - R7
      - The first bench list does not fit CI: at 16 ms per transient
        iteration and 85 ms per DC point on one thread for a 2,052-transistor
@@ -255,7 +265,7 @@ names the bench and the document that cover the case.
        column twice and then writes it, each cycle timed from DONE with the
        minimum precharge time of one 1.5 ns clock cycle from DONE low, and
        prints rbl_low_mv, bitline_low_mv and bitline_diff_mv at each PCHB
-       rise. At all five corners RBL and every bitline are within 1.7 mV of
+       rise. At all five corners RBL and every bitline are within 1.6 mV of
        VDD and BL within 0.07 mV of BLB (doc/read_path.md). The replica
        bitline has three hs_precharge instances. Not built yet: the pattern
        bench that bounds both figures on the extracted tile, and the Icarus
@@ -274,7 +284,7 @@ names the bench and the document that cover the case.
      - Partly built: ``make study-read-path`` prints the split with every
        load on the replica bitline halved and with only the replica
        column's own load halved, at every trim code, at tt, ss, ff, sf and
-       fs. Halving only the column's own load moves the split by 4.3 to
+       fs. Halving only the column's own load moves the split by 4.2 to
        4.9 mV (doc/read_path.md). Not built yet: the [[fault]] entry
        replica_load_halved with the committed trim codes at three corners,
        which comes with the replica column and calibration.

@@ -185,6 +185,8 @@ def test_scaled_capacitors_scales_only_the_capacitors_and_renames():
     assert widths and all(float(w) == 0.5 for w in widths)
     switches = re.findall(r"^XS\S+ .* w=([\d.]+)u", half, re.M)
     assert switches == re.findall(r"^XS\S+ .* w=([\d.]+)u", text, re.M)
+    # the fault halves the fixed load on RBL with the switched units
+    assert re.search(r"^XCF VSS RBL .* w=0.5u l=0.8u", half, re.M)
 
 
 @pytest.mark.parametrize("text", [

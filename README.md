@@ -2,14 +2,18 @@
 
 hasp-strap draws SG13G2 1.2 V memory cells with klayout.db and tiles them into hs_sram16x16, a 16 x 16 bit SRAM with ground straps, replica-bitline self-timing and a 3-bit sense-enable trim. The cells of a row share ground through the knee contact of each pull-down and the Metal1 ground line, so the cell beside a ground strap sees a knee imbalance V_edge = I_cell (2 R_k + N/2 R_g) that an isolated bitcell never shows. Every stability figure is therefore taken on extracted layout with the real ground network.
 
-The library holds the central cells and the strapped array. The periphery and the replica path exist as hand-written schematics in cells/, sized by the read-path study at schematic level (doc/read_path.md), and are not drawn yet.
+The library holds the central cells, the strapped array and the drawn replica path, which is the replica cell and its column, the switched trim load and the detector. The rest of the periphery and the word-line paths exist as hand-written schematics in cells/, sized by the read-path study at schematic level (doc/read_path.md), and are not drawn yet.
 
 | Cell | Content |
 |---|---|
 | hs_bitcell | 6T cell, 2.67 x 2.77 um pitch, knee contacts shared with the mirrored neighbours |
 | hs_dummy | the bitcell with its word line at VSS, Q at VSS and QB at VDD |
+| hs_replica | the bitcell with QB tied to VDD and its word line stopped short of the cell edges, 2.67 x 2.77 um pitch |
 | hs_strap | ground-strap column: Metal1 ground and VDD lines through Via1 to Metal2 straps, a ptap1 and an N+ well tie |
 | hs_span8x2 | one strap span of 8 bit columns between two straps, with a dummy column outside each, in two mirrored rows |
+| hs_replica2x16 | the replica column of 16 hs_replica, 7 of them on the Metal4 replica word line, and one bit column beside it, between two straps |
+| hs_replica_trim | the switched replica bitline load of 1, 2 and 4 units and a fixed load, 5.34 x 9.67 um, with its own ptap1 and N+ well tie |
+| hs_rbl_detect | the replica bitline detector, the SE driver gated by PCHB and the DONE buffer, 5.34 x 10.12 um, with its own ptap1 and N+ well tie |
 | hs_sram16x16 | 16 x 16 bits, a strap every 8 columns, a dummy ring and a Metal4 power grid; the periphery comes later under this name |
 
 Signoff runs six benches of ours at every corner of the specification.
@@ -23,7 +27,7 @@ Signoff runs six benches of ours at every corner of the specification.
 | hold | retention voltage of the data-holding sequence on row 0, bisected for All-Low and All-High data |
 | leak | standby current of the whole array with every word line low and the bitlines at VDD |
 
-doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the strap span study, the fault pulldown_to_access_width and the run times. doc/write.md gives the write margin and the N-curves, and doc/retention.md the data-holding sequence, the trajectory diagrams, retention under mismatch and the standby current. doc/read_path.md gives the read path at schematic level, its sizes, the split at five corners against the Split budget, and the write and precharge timing with the controller's minimum precharge time. doc/design_review.rst keeps the review findings and what covers each.
+doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the strap span study, the fault pulldown_to_access_width and the run times. doc/write.md gives the write margin and the N-curves, and doc/retention.md the data-holding sequence, the trajectory diagrams, retention under mismatch and the standby current. doc/read_path.md gives the read path at schematic level, its sizes, the split at five corners against the Split budget, the write and precharge timing with the controller's minimum precharge time, and the drawn replica path against its schematics. doc/design_review.rst keeps the review findings and what covers each.
 
 ## Set-up
 
@@ -32,7 +36,8 @@ The project needs the chip machine's tools on PATH: KLayout, ngspice, Magic, Net
 On a fresh machine:
 
     make          # build/venv, every GDS in build/gds and every generated netlist in build/netlist
-    make test     # pytest, then signoff run signoff/sram16x16.toml; fails when signoff fails
+    make test     # pytest, the detector threshold check and signoff run signoff/sram16x16.toml,
+                  # failing when any of them fails
 
 `make` creates a virtual environment in build/venv that sees the packages of python3, and installs into it those of requirements.txt that python3 lacks. It works the same where python3 is the system's externally managed Python, which refuses a plain `pip install`. Every make target and every bench that signoff runs uses build/venv.
 
@@ -56,6 +61,8 @@ On a fresh machine:
 | `make study-retention-mismatch` | hold on the strap-side and mid-span cells over 40 mismatch samples at the typical corner, writing doc/studies/retention_mismatch.csv |
 | `make study-hold-settle` | the hold bench's settled state against a 2 us hold transient at the slow and fast corners, writing doc/studies/hold_settle.csv |
 | `make study-read-path` | benches/read_path.py on the extracted bit column with the periphery schematics, at every trim code, both WLEN edges and three replica loads, at the corners in READ_PATH_CORNERS (default tt, ss, ff, sf and fs), with k and the padding one step either side of the design at tt, writing doc/studies/read_path.csv and the Split budget's figures in doc/studies/read_path_budget.csv |
+| `make detector-threshold` | the DC switching point of the extracted hs_rbl_detect against its schematic at three corners, failing beyond 10 mV. It is part of `make test`, and DETECTOR_TABLE names its CSV |
+| `make study-read-path-drawn` | benches/read_path.py at tt, codes 0 and 7 and both WLEN edges, once with the schematics and once with the extracted hs_replica2x16, hs_replica_trim and hs_rbl_detect, writing doc/studies/read_path_tt_schematic.csv and doc/studies/read_path_drawn.csv |
 | `make clean` | removes build/ |
 
 ## Layout
@@ -68,14 +75,15 @@ On a fresh machine:
 | hasp_strap/build.py | writes build/gds/CELL.gds, run under `klayout -zz -r` |
 | hasp_strap/netlist.py | types out the array schematics |
 | hasp_strap/ground.py | the R_eff and V_edge hand model |
-| hasp_strap/tile.py | the floorplan and drawing of hs_sram16x16 |
+| hasp_strap/tile.py | the floorplans and drawings of hs_sram16x16 and hs_replica2x16, and the columns of hs_span8x2 |
 | hasp_strap/rowdeck.py | the full-row read decks behind rowread, snm and write |
 | hasp_strap/column.py | one bit column cut out of the extracted tile, and the replica column built on its bitline wire |
 | hasp_strap/readpath.py | the read-path decks, their figures and the hand split |
+| hasp_strap/detector.py | the detector's DC switching point, drawn against schematic |
 | hasp_strap/hold.py | the data-holding sequence and its bisection, behind hold and the retention studies |
 | hasp_strap/analysis/ | butterfly (static noise margin), knees (knee nodes by connectivity), drc_report (LU items of signoff's report.json), ncurve (N-curve figures and write trips), divider (the divider line of a trajectory diagram) and split (the step, the monotonicity and the calibration code of a trim sweep) |
 | hasp_strap/studies/ | drivers of the make study targets |
-| cells/ | schematics, hand-written but for hs_span8x2.spice and hs_sram16x16.spice, which netlist.py writes |
+| cells/ | schematics, hand-written but for hs_span8x2.spice, hs_replica2x16.spice and hs_sram16x16.spice, which netlist.py writes |
 | benches/ | ngspice decks and their scripts; read_path.py runs outside signoff, on a corner given with --corner |
 | signoff/ | sign-off configuration, the locked limits and the pending list, and span.toml, which the span study runs on the array at other spans |
 

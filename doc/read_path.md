@@ -1,6 +1,6 @@
-# Read path at schematic level
+# Read path
 
-This note covers the read path of hs_sram16x16 as hand-written schematics, before any of it is drawn: the column periphery, the replica bitline with its trim and detector, and the word-line paths. The sizes here come from the read-path study at five corners. The layout issues draw exactly these schematics, so a size that changes later changes here first.
+This note covers the read path of hs_sram16x16. The column periphery, the replica bitline with its trim and detector, and the word-line paths were first written as hand-written schematics and sized by the read-path study at five corners. The replica path is now drawn to those schematics, and the last part of this note compares the drawn cells with them. The other cells are drawn in later steps, to the same schematics, so a size that changes later changes here first.
 
 ## How a read works
 
@@ -29,8 +29,8 @@ All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um unless the table sa
 | hs_sense_amp | isolation PMOS 0.5 on SE, cross-coupled PMOS 0.5, NMOS pair 1.0 / 0.26 in two fingers with a dummy 0.5 / 0.26 at each end, tail NMOS 1.0 on SE, reset PMOS 0.5 on both latch nodes |
 | hs_out_latch | an inverter on each latch node, NAND3 set and reset gates of SE, the inverse of WE and the inverted latch node, a NAND2 set-reset latch and a DOUT inverter of 1.0 / 2.0 |
 | hs_replica | the bitcell with QB tied to VDD, so that its own pull-down holds Q low and carries the read current |
-| hs_replica_trim | 1, 2 and 4 units on TRIM0, TRIM1 and TRIM2, each unit a PMOS switch 1.0 in series with an NMOS gate capacitor 1.0 / 1.35 |
-| hs_rbl_detect | detector inverter PMOS 4.0 and NMOS 0.5, NAND2 of DET and PCHB (NMOS 2.0, PMOS 1.0), SE inverter NMOS 5.0 and PMOS 14.0, DONE buffer of two inverters |
+| hs_replica_trim | 1, 2 and 4 units on TRIM0, TRIM1 and TRIM2, each unit a PMOS switch 1.0 in series with an NMOS gate capacitor 1.0 / 1.35, and a fixed NMOS gate capacitor 1.0 / 0.8 on RBL |
+| hs_rbl_detect | detector inverter PMOS 4.0 and NMOS 0.5, NAND2 of DET and PCHB (NMOS 2.0, PMOS 1.0), SE inverter NMOS 5.0 and PMOS 14.0, each in five fingers, DONE buffer of two inverters |
 | hs_wlen_buffer | input inverter 1.0 / 2.0, then two inverters 2.0 / 4.0 in parallel, one driving WLI and one driving WLW for the write drivers |
 | hs_row_driver | NAND3 with NMOS 0.6 and PMOS 0.5, then a word-line inverter 1.0 / 2.0 |
 | hs_bl_pad | four NMOS gate capacitors 1.0 / 2.3 from the bitline to VSS, about 120 fF |
@@ -47,7 +47,7 @@ benches/read_path.py writes and runs one deck for a corner, trim code, replica l
 
 The bit column is column 3, the mid-span column of the first strap span, cut out of the extracted hs_sram16x16 by hasp_strap/column.py. The cut keeps every device of the column, the whole R and C network of VDD, VSS and the word lines, and the access devices of the other fifteen columns on the two rows that are read, so that each open word line carries a full row of gates. Coupling to every other net (the neighbouring bitlines and the other columns' cells) goes to VSS, since those nets sit at a supply during a read.
 
-The replica column is the extracted BL wire of the same column with an hs_replica cell at each of the 16 places where a bitcell's access device sat. k of them have their word line on WLI, spread evenly, and the others have it at VSS. The replica word line has no wire of its own in the study, because the replica column is not drawn yet. RBL has three hs_precharge instances, with their second bitline on the replica cells' RBLB.
+The replica column is the extracted BL wire of the same column with an hs_replica cell at each of the 16 places where a bitcell's access device sat. k of them have their word line on WLI, spread evenly, and the others have it at VSS. The replica word line has no wire of its own in the study. The drawn replica column, compared at the end of this note, brings its own. RBL has three hs_precharge instances, with their second bitline on the replica cells' RBLB.
 
 The other fifteen columns are present as periphery on the shared nets, each with a write driver on WLW, a sense amplifier on SE and an output latch. Their sense amplifiers see bench sources of VDD and VDD less 100 mV, so that they resolve at once. All 16 row drivers hang on WLI.
 
@@ -99,48 +99,48 @@ A level is taken as right when it lies within 10% of the supply of its data. The
 | c_bl_ff, c_rbl_ff | capacitance of BL and of RBL at VDD with the precharge off, from a 1 MHz AC run |
 | detector_threshold_mv | how far RBL must fall from VDD for DET to cross half in a DC sweep |
 
-Q and QB crossing is taken as the write trip, because past that point the cell's own feedback finishes the flip. The write is done in time when write_done_ps is below write_pulse_ps. The bench also fails when BL, BLB or RBL is not back within 50 mV of VDD at the PCHB rise after the write, because precharge_ps takes the last rising crossing of each node, which would then lie in an earlier cycle. That check was added after the run below, whose figures at that PCHB rise are at most 1.7 mV.
+Q and QB crossing is taken as the write trip, because past that point the cell's own feedback finishes the flip. The write is done in time when write_done_ps is below write_pulse_ps. The bench also fails when BL, BLB or RBL is not back within 50 mV of VDD at the PCHB rise after the write, because precharge_ps takes the last rising crossing of each node, which would then lie in an earlier cycle. The run below has at most 1.6 mV at that PCHB rise.
 
 `--load halved` halves every load on the replica bitline: 8 replica cells, k of them active, on the wire at half its R and C, half the padding and half of each trim unit's capacitor. `--load column_halved` halves the replica column's own cells and wire only. One deck a run, one thread a deck.
 
 The deck holds the time step to 5 ps and sets ngspice's xtrtol to 7. With the step free, the step collapsed to 1e-24 s at the start of the second cycle at the slow corner, just before a delayed XSPICE event. Without xtrtol, ngspice lowers trtol to 1 for the whole circuit once XSPICE devices are present. We keep the analog default, because the controller's events are breakpoints of their own.
 
-`make study-read-path` runs the bench at every trim code, both WLEN edges and all three loads at tt, ss, ff, sf and fs, with k and the padding one step either side of the design at tt, 256 runs in all. It writes doc/studies/read_path.csv, and doc/studies/read_path_budget.csv with one row of Split-budget figures for each corner and edge. `python3 -m hasp_strap.studies.read_path --budget-from doc/studies/read_path.csv --budget doc/studies/read_path_budget.csv` writes the budget again from the table alone. The committed budget was written that way, from the table of the run below, after the write margin joined it. The run of `make study-read-path` on a clean clone of commit efe13f0, with 8 runs at once on this machine, took 49 minutes, and every figure below comes from it.
+`make study-read-path` runs the bench at every trim code, both WLEN edges and all three loads at tt, ss, ff, sf and fs, with k and the padding one step either side of the design at tt, 256 runs in all. It writes doc/studies/read_path.csv, and doc/studies/read_path_budget.csv with one row of Split-budget figures for each corner and edge. `python3 -m hasp_strap.studies.read_path --budget-from doc/studies/read_path.csv --budget doc/studies/read_path_budget.csv` writes the budget again from the table alone. The run of `make study-read-path JOBS=6` on a clean clone of commit e2b8c73, which has the SE inverter in five fingers and the fixed replica load, took 59 minutes on this machine, and every figure below comes from it unless a figure names another run. An earlier run, on commit efe13f0 with the SE inverter as one finger and no fixed load, is the baseline of The fixed replica load below.
 
 ## Against the Split budget
 
-Every target of the Split budget holds at all five corners and both WLEN edges, so no lever had to be tried for a missed target. The table comes from doc/studies/read_path_budget.csv, which the study writes from its own table. Figures are in mV, except the write margin, which is the smallest time over the eight codes by which the written cell flips before WLEN falls.
+Every target of the Split budget holds at all five corners and both WLEN edges, with the fixed replica load that was added when the SE inverter was drawn in five fingers (The fixed replica load, below). The table comes from doc/studies/read_path_budget.csv, which the study writes from its own table. Figures are in mV, except the write margin, which is the smallest time over the eight codes by which the written cell flips before WLEN falls.
 
 | Corner | WLEN edge, ps | Code 0 | Code 7 | Largest step | Untracked part | Calibration code | Split there | Every load halved there | Column's load halved there | RBL from VDD | Bitlines from VDD | BL against BLB | Write margin, ps |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 20 | 95.7 | 158.8 | 9.4 | 19.6 | 2 | 112.9 | 62.5 | 108.3 | 0.9 | 0.2 | 0.03 | 109 |
-| tt | 100 | 95.7 | 158.8 | 9.4 | 19.6 | 2 | 112.9 | 62.4 | 108.3 | 0.9 | 0.2 | 0.03 | 163 |
-| ss | 20 | 87.0 | 143.4 | 8.4 | 17.3 | 3 | 110.4 | 61.1 | 105.8 | 0.8 | 1.7 | 0.07 | 150 |
-| ss | 100 | 87.0 | 143.4 | 8.4 | 17.3 | 3 | 110.4 | 61.1 | 105.8 | 0.8 | 1.7 | 0.07 | 201 |
-| ff | 20 | 102.8 | 172.8 | 10.4 | 22.7 | 1 | 112.2 | 62.3 | 107.6 | 1.0 | 0.2 | 0.01 | 93 |
-| ff | 100 | 102.8 | 172.8 | 10.4 | 22.7 | 1 | 112.2 | 62.3 | 107.6 | 1.0 | 0.2 | 0.01 | 143 |
-| sf | 20 | 91.5 | 154.6 | 9.3 | 21.2 | 2 | 108.9 | 61.1 | 104.5 | 0.9 | 0.2 | 0.01 | 122 |
-| sf | 100 | 91.5 | 154.6 | 9.3 | 21.2 | 2 | 108.8 | 61.1 | 104.5 | 0.9 | 0.2 | 0.01 | 171 |
-| fs | 20 | 100.5 | 162.9 | 9.3 | 18.4 | 1 | 108.8 | 59.2 | 104.0 | 0.8 | 0.5 | 0.04 | 106 |
-| fs | 100 | 100.5 | 162.9 | 9.3 | 18.4 | 1 | 108.8 | 59.2 | 104.0 | 0.8 | 0.5 | 0.04 | 157 |
+| tt | 20 | 98.1 | 161.3 | 9.4 | 15.8 | 1 | 106.6 | 56.7 | 102.1 | 0.8 | 0.1 | 0.03 | 129 |
+| tt | 100 | 98.1 | 161.3 | 9.4 | 15.7 | 1 | 106.6 | 56.7 | 102.1 | 0.8 | 0.1 | 0.03 | 178 |
+| ss | 20 | 89.0 | 145.6 | 8.4 | 13.8 | 3 | 112.5 | 60.4 | 108.0 | 0.7 | 1.6 | 0.07 | 180 |
+| ss | 100 | 89.0 | 145.6 | 8.4 | 13.8 | 3 | 112.5 | 60.4 | 108.0 | 0.7 | 1.6 | 0.07 | 236 |
+| ff | 20 | 105.5 | 175.6 | 10.3 | 18.7 | 0 | 105.5 | 56.2 | 101.0 | 0.9 | 0.2 | 0.01 | 108 |
+| ff | 100 | 105.5 | 175.6 | 10.3 | 18.7 | 0 | 105.5 | 56.2 | 101.0 | 0.9 | 0.2 | 0.01 | 158 |
+| sf | 20 | 93.9 | 157.0 | 9.3 | 17.7 | 2 | 111.3 | 60.6 | 107.0 | 0.8 | 0.2 | 0.01 | 142 |
+| sf | 100 | 93.9 | 157.0 | 9.3 | 17.7 | 2 | 111.2 | 60.6 | 106.9 | 0.8 | 0.2 | 0.01 | 191 |
+| fs | 20 | 103.0 | 165.7 | 9.3 | 14.2 | 1 | 111.4 | 58.5 | 106.7 | 0.8 | 0.5 | 0.04 | 126 |
+| fs | 100 | 103.0 | 165.7 | 9.3 | 14.2 | 1 | 111.4 | 58.5 | 106.6 | 0.8 | 0.5 | 0.04 | 177 |
 
 | Target | Limit | Worst over corners and edges |
 |---|---|---|
-| split at code 0 | 85 to 110 mV | 87.0 mV at ss, 102.8 mV at ff |
-| split at code 7 | at least 140 mV | 143.4 mV at ss |
-| step between codes | at most 15 mV, monotonic | 10.4 mV at ff, every step upwards |
-| untracked part | at most 30 mV | 22.7 mV at ff, code 7 |
-| every load halved, at the code calibration picks | below 70 mV | 62.5 mV at tt, code 2 |
-| RBL at each PCHB rise | within 50 mV of VDD | 1.0 mV |
-| every bitline at each PCHB rise | within 50 mV of VDD | 1.7 mV, at ss after the write |
+| split at code 0 | 85 to 110 mV | 89.0 mV at ss, 105.5 mV at ff |
+| split at code 7 | at least 140 mV | 145.6 mV at ss |
+| step between codes | at most 15 mV, monotonic | 10.3 mV at ff, every step upwards |
+| untracked part | at most 30 mV | 18.7 mV at ff, code 7 |
+| every load halved, at the code calibration picks | below 70 mV | 60.6 mV at sf, code 2 |
+| RBL at each PCHB rise | within 50 mV of VDD | 0.9 mV |
+| every bitline at each PCHB rise | within 50 mV of VDD | 1.6 mV, at ss after the write |
 | BL against BLB at each PCHB rise | within 10 mV | 0.07 mV |
-| the write done before WLEN falls | a margin above 0 ps | 93 ps at ff, 20 ps edge |
+| the write done before WLEN falls | a margin above 0 ps | 108 ps at ff, 20 ps edge |
 
 The calibration code is the one hasp_strap/analysis/split.py picks from the eight splits of the design: the code whose smallest column split lies closest to 110 mV with every column inside 90 to 190 mV. The study has one column, so the smallest split is that column's. The untracked part is twice the split with every load halved, less the split, and the table gives its largest value over the eight codes. It grows with the code, because the trim load slows RBL but not the gate delays that the lead must cover.
 
-The slow corner is the tight one. Code 0 lies 2.0 mV above its lower limit there and code 7 3.4 mV above its own. The two ends move together with the corner, because both are set by the same tracked term, so a lever that raised code 0 at ss would also raise code 0 at ff, where it sits at 102.8 mV. The lever table below shows what each lever is worth at tt.
+Code 0 lies 4.0 mV above its lower limit at ss and 4.5 mV below its upper limit at ff, and code 7 lies 5.6 mV above its own at ss. The two ends move together with the corner, because both are set by the same tracked term, so a lever that raised code 0 at ss would also raise code 0 at ff. The fixed replica load was sized to sit between the two. The lever table below shows what each lever is worth at tt.
 
-Halving only the replica column's own load moves the split by 4.3 to 4.9 mV at every code and corner, because the column's cells and wire are a small part of the 143 to 296 fF on RBL. That is why the fault replica_load_halved halves every load on the replica bitline.
+Halving only the replica column's own load moves the split by 4.2 to 4.9 mV at every code and corner, because the column's cells and wire are a small part of the 153 to 307 fF on RBL. That is why the fault replica_load_halved halves every load on the replica bitline.
 
 The WLEN edge moves no split by more than 0.02 mV and no delay counted from WLI or the word line by more than 0.1 ps, because WLI is the one net that both the replica and the row paths start from. The tables below give the split at both edges and every other figure at 20 ps. The edge does move write_pulse_ps and cycle_ps, which are counted from the WLEN pin.
 
@@ -148,68 +148,68 @@ The WLEN edge moves no split by more than 0.02 mV and no delay counted from WLI 
 
 | Code | split_mv, 20 / 100 ps | Step | Every load halved | Column's load halved | Untracked part | wl_to_se_ps | wl_to_dout_ps |
 |---|---|---|---|---|---|---|---|
-| 0 | 95.7 / 95.7 |  | 52.3 | 91.2 | 9.0 | 296 | 582 |
-| 1 | 104.1 / 104.1 | 8.4 | 57.3 | 99.6 | 10.5 | 319 | 603 |
-| 2 | 112.9 / 112.9 | 8.7 | 62.5 | 108.3 | 12.0 | 343 | 625 |
-| 3 | 121.7 / 121.7 | 8.8 | 67.6 | 117.1 | 13.5 | 367 | 647 |
-| 4 | 131.1 / 131.1 | 9.4 | 73.2 | 126.5 | 15.2 | 393 | 671 |
-| 5 | 140.2 / 140.2 | 9.1 | 78.4 | 135.6 | 16.7 | 418 | 695 |
-| 6 | 149.5 / 149.5 | 9.3 | 83.8 | 144.8 | 18.1 | 444 | 719 |
-| 7 | 158.8 / 158.8 | 9.3 | 89.2 | 154.1 | 19.6 | 469 | 743 |
+| 0 | 98.1 / 98.1 |  | 51.7 | 93.6 | 5.3 | 302 | 586 |
+| 1 | 106.6 / 106.6 | 8.5 | 56.7 | 102.1 | 6.8 | 326 | 607 |
+| 2 | 115.4 / 115.4 | 8.8 | 61.8 | 110.8 | 8.3 | 350 | 629 |
+| 3 | 124.3 / 124.2 | 8.9 | 67.0 | 119.7 | 9.7 | 374 | 652 |
+| 4 | 133.6 / 133.6 | 9.4 | 72.5 | 129.0 | 11.4 | 400 | 676 |
+| 5 | 142.7 / 142.7 | 9.1 | 77.8 | 138.2 | 12.9 | 425 | 700 |
+| 6 | 152.0 / 152.0 | 9.3 | 83.2 | 147.4 | 14.3 | 451 | 724 |
+| 7 | 161.3 / 161.3 | 9.3 | 88.5 | 156.7 | 15.8 | 477 | 748 |
 
 ### ss, 1.08 V, 125 C
 
 | Code | split_mv, 20 / 100 ps | Step | Every load halved | Column's load halved | Untracked part | wl_to_se_ps | wl_to_dout_ps |
 |---|---|---|---|---|---|---|---|
-| 0 | 87.0 / 87.0 |  | 47.4 | 82.5 | 7.9 | 489 | 954 |
-| 1 | 94.6 / 94.6 | 7.6 | 51.9 | 90.1 | 9.2 | 527 | 988 |
-| 2 | 102.4 / 102.4 | 7.9 | 56.5 | 97.9 | 10.6 | 567 | 1024 |
-| 3 | 110.4 / 110.4 | 7.9 | 61.1 | 105.8 | 11.9 | 606 | 1060 |
-| 4 | 118.7 / 118.7 | 8.4 | 66.1 | 114.2 | 13.5 | 648 | 1099 |
-| 5 | 126.9 / 126.8 | 8.1 | 70.8 | 122.3 | 14.7 | 689 | 1137 |
-| 6 | 135.1 / 135.1 | 8.3 | 75.6 | 130.6 | 16.1 | 730 | 1176 |
-| 7 | 143.4 / 143.4 | 8.3 | 80.4 | 138.9 | 17.3 | 771 | 1215 |
+| 0 | 89.0 / 89.0 |  | 46.7 | 84.6 | 4.4 | 500 | 959 |
+| 1 | 96.7 / 96.6 | 7.7 | 51.2 | 92.2 | 5.7 | 538 | 994 |
+| 2 | 104.5 / 104.5 | 7.9 | 55.8 | 100.1 | 7.1 | 577 | 1030 |
+| 3 | 112.5 / 112.5 | 8.0 | 60.4 | 108.0 | 8.4 | 617 | 1066 |
+| 4 | 120.9 / 120.9 | 8.4 | 65.4 | 116.4 | 9.9 | 659 | 1105 |
+| 5 | 129.0 / 129.0 | 8.1 | 70.1 | 124.5 | 11.2 | 699 | 1143 |
+| 6 | 137.3 / 137.3 | 8.3 | 74.9 | 132.8 | 12.5 | 741 | 1182 |
+| 7 | 145.6 / 145.6 | 8.3 | 79.7 | 141.1 | 13.8 | 782 | 1222 |
 
 ### ff, 1.32 V, -55 C
 
 | Code | split_mv, 20 / 100 ps | Step | Every load halved | Column's load halved | Untracked part | wl_to_se_ps | wl_to_dout_ps |
 |---|---|---|---|---|---|---|---|
-| 0 | 102.8 / 102.8 |  | 56.8 | 98.3 | 10.8 | 196 | 383 |
-| 1 | 112.2 / 112.2 | 9.3 | 62.3 | 107.6 | 12.5 | 212 | 398 |
-| 2 | 121.9 / 121.9 | 9.7 | 68.1 | 117.3 | 14.2 | 228 | 414 |
-| 3 | 131.7 / 131.7 | 9.8 | 73.8 | 127.1 | 15.9 | 245 | 429 |
-| 4 | 142.1 / 142.1 | 10.4 | 79.9 | 137.5 | 17.8 | 263 | 446 |
-| 5 | 152.2 / 152.2 | 10.1 | 85.8 | 147.6 | 19.4 | 281 | 463 |
-| 6 | 162.5 / 162.5 | 10.3 | 91.8 | 157.9 | 21.1 | 298 | 480 |
-| 7 | 172.8 / 172.8 | 10.3 | 97.8 | 168.2 | 22.7 | 316 | 497 |
+| 0 | 105.5 / 105.5 |  | 56.2 | 101.0 | 6.9 | 200 | 386 |
+| 1 | 114.9 / 114.9 | 9.4 | 61.7 | 110.4 | 8.6 | 216 | 401 |
+| 2 | 124.6 / 124.6 | 9.7 | 67.5 | 120.1 | 10.3 | 233 | 417 |
+| 3 | 134.5 / 134.5 | 9.9 | 73.2 | 129.9 | 12.0 | 250 | 433 |
+| 4 | 144.8 / 144.8 | 10.3 | 79.3 | 140.3 | 13.8 | 268 | 450 |
+| 5 | 155.0 / 154.9 | 10.1 | 85.2 | 150.4 | 15.5 | 285 | 466 |
+| 6 | 165.2 / 165.2 | 10.3 | 91.2 | 160.7 | 17.1 | 303 | 483 |
+| 7 | 175.6 / 175.6 | 10.3 | 97.2 | 171.0 | 18.7 | 321 | 500 |
 
 ### sf, 1.20 V, 25 C
 
 | Code | split_mv, 20 / 100 ps | Step | Every load halved | Column's load halved | Untracked part | wl_to_se_ps | wl_to_dout_ps |
 |---|---|---|---|---|---|---|---|
-| 0 | 91.5 / 91.5 |  | 50.9 | 87.3 | 10.3 | 313 | 599 |
-| 1 | 100.1 / 100.1 | 8.5 | 56.0 | 95.8 | 11.8 | 339 | 623 |
-| 2 | 108.9 / 108.8 | 8.8 | 61.1 | 104.5 | 13.4 | 366 | 648 |
-| 3 | 117.7 / 117.7 | 8.9 | 66.3 | 113.4 | 15.0 | 393 | 674 |
-| 4 | 127.0 / 127.0 | 9.3 | 71.8 | 122.7 | 16.7 | 422 | 700 |
-| 5 | 136.1 / 136.1 | 9.1 | 77.1 | 131.8 | 18.2 | 449 | 727 |
-| 6 | 145.3 / 145.3 | 9.2 | 82.5 | 141.0 | 19.7 | 478 | 754 |
-| 7 | 154.6 / 154.6 | 9.3 | 87.9 | 150.3 | 21.2 | 506 | 781 |
+| 0 | 93.9 / 93.9 |  | 50.4 | 89.6 | 6.9 | 320 | 604 |
+| 1 | 102.4 / 102.4 | 8.6 | 55.4 | 98.2 | 8.4 | 346 | 628 |
+| 2 | 111.3 / 111.2 | 8.8 | 60.6 | 107.0 | 10.0 | 373 | 653 |
+| 3 | 120.1 / 120.1 | 8.9 | 65.8 | 115.8 | 11.5 | 401 | 678 |
+| 4 | 129.4 / 129.4 | 9.3 | 71.3 | 125.1 | 13.2 | 429 | 705 |
+| 5 | 138.5 / 138.5 | 9.1 | 76.6 | 134.2 | 14.7 | 457 | 732 |
+| 6 | 147.7 / 147.7 | 9.2 | 82.0 | 143.4 | 16.2 | 485 | 758 |
+| 7 | 157.0 / 157.0 | 9.3 | 87.3 | 152.7 | 17.7 | 514 | 786 |
 
 ### fs, 1.20 V, 25 C
 
 | Code | split_mv, 20 / 100 ps | Step | Every load halved | Column's load halved | Untracked part | wl_to_se_ps | wl_to_dout_ps |
 |---|---|---|---|---|---|---|---|
-| 0 | 100.5 / 100.5 |  | 54.4 | 95.8 | 8.2 | 287 | 572 |
-| 1 | 108.8 / 108.8 | 8.3 | 59.2 | 104.0 | 9.6 | 308 | 591 |
-| 2 | 117.5 / 117.5 | 8.6 | 64.3 | 112.6 | 11.1 | 330 | 611 |
-| 3 | 126.2 / 126.2 | 8.7 | 69.4 | 121.3 | 12.5 | 352 | 631 |
-| 4 | 135.5 / 135.5 | 9.3 | 74.9 | 130.7 | 14.3 | 376 | 654 |
-| 5 | 144.5 / 144.5 | 9.0 | 80.1 | 139.6 | 15.6 | 398 | 675 |
-| 6 | 153.7 / 153.7 | 9.2 | 85.4 | 148.8 | 17.0 | 422 | 697 |
-| 7 | 162.9 / 162.9 | 9.2 | 90.7 | 158.0 | 18.4 | 445 | 719 |
+| 0 | 103.0 / 103.0 |  | 53.6 | 98.3 | 4.1 | 294 | 576 |
+| 1 | 111.4 / 111.4 | 8.4 | 58.5 | 106.7 | 5.5 | 315 | 595 |
+| 2 | 120.1 / 120.1 | 8.7 | 63.6 | 115.3 | 7.0 | 337 | 615 |
+| 3 | 128.9 / 128.9 | 8.8 | 68.6 | 124.0 | 8.4 | 359 | 636 |
+| 4 | 138.2 / 138.2 | 9.3 | 74.2 | 133.4 | 10.1 | 383 | 658 |
+| 5 | 147.2 / 147.2 | 9.0 | 79.4 | 142.4 | 11.5 | 405 | 679 |
+| 6 | 156.4 / 156.4 | 9.2 | 84.7 | 151.6 | 12.9 | 429 | 702 |
+| 7 | 165.7 / 165.7 | 9.2 | 89.9 | 160.8 | 14.2 | 452 | 724 |
 
-The lead is 170.1 ps at tt, 274.3 ps at ss, 114.2 ps at ff, 169.9 ps at sf and 171.0 ps at fs. It moves with the corner as the detector and SE buffer delays do, which is why the untracked part stays below 23 mV everywhere.
+The lead is 170.1 ps at tt, 274.3 ps at ss, 114.2 ps at ff, 169.9 ps at sf and 171.0 ps at fs. It moves with the corner as the detector and SE buffer delays do, which is why the untracked part stays below 19 mV everywhere.
 
 ## Write and precharge
 
@@ -217,42 +217,42 @@ The third cycle of each deck writes a 1 into row 15, which holds a 0, at the far
 
 | Corner | Code | WLEN edge, ps | write_pulse_ps | write_done_ps | precharge_ps | precharge_after_done_ps | cycle_ps |
 |---|---|---|---|---|---|---|---|
-| ss | 0 | 20 | 970 | 820 | 992 | 531 | 4627 |
-| ss | 0 | 100 | 1046 | 845 | 992 | 530 | 4712 |
-| ss | 7 | 20 | 1256 | 820 | 992 | 497 | 4947 |
-| ss | 7 | 100 | 1330 | 845 | 992 | 494 | 5027 |
-| tt | 0 | 20 | 636 | 527 | 710 | 412 | 4137 |
-| tt | 0 | 100 | 716 | 552 | 710 | 412 | 4212 |
-| tt | 7 | 20 | 810 | 527 | 710 | 393 | 4332 |
-| tt | 7 | 100 | 890 | 552 | 710 | 391 | 4407 |
-| ff | 0 | 20 | 460 | 368 | 497 | 298 | 3862 |
-| ff | 0 | 100 | 536 | 393 | 497 | 298 | 3937 |
-| ff | 7 | 20 | 586 | 368 | 497 | 286 | 3992 |
-| ff | 7 | 100 | 660 | 393 | 497 | 284 | 4072 |
-| sf | 0 | 20 | 660 | 538 | 622 | 336 | 4142 |
-| sf | 0 | 100 | 736 | 564 | 622 | 336 | 4217 |
-| sf | 7 | 20 | 856 | 538 | 621 | 309 | 4367 |
-| sf | 7 | 100 | 930 | 564 | 621 | 307 | 4442 |
-| fs | 0 | 20 | 626 | 519 | 793 | 483 | 4137 |
-| fs | 0 | 100 | 700 | 544 | 793 | 483 | 4212 |
-| fs | 7 | 20 | 786 | 519 | 793 | 473 | 4302 |
-| fs | 7 | 100 | 860 | 544 | 793 | 471 | 4382 |
+| ss | 0 | 20 | 1000 | 820 | 988 | 516 | 4677 |
+| ss | 0 | 100 | 1080 | 845 | 988 | 515 | 4752 |
+| ss | 7 | 20 | 1286 | 820 | 988 | 484 | 4992 |
+| ss | 7 | 100 | 1366 | 845 | 988 | 480 | 5072 |
+| tt | 0 | 20 | 656 | 527 | 708 | 402 | 4157 |
+| tt | 0 | 100 | 730 | 552 | 708 | 402 | 4237 |
+| tt | 7 | 20 | 830 | 527 | 708 | 384 | 4352 |
+| tt | 7 | 100 | 910 | 552 | 708 | 382 | 4432 |
+| ff | 0 | 20 | 476 | 368 | 496 | 291 | 3877 |
+| ff | 0 | 100 | 550 | 393 | 495 | 291 | 3952 |
+| ff | 7 | 20 | 596 | 368 | 495 | 281 | 4007 |
+| ff | 7 | 100 | 670 | 393 | 495 | 279 | 4087 |
+| sf | 0 | 20 | 680 | 538 | 620 | 328 | 4172 |
+| sf | 0 | 100 | 756 | 564 | 620 | 327 | 4247 |
+| sf | 7 | 20 | 876 | 538 | 619 | 302 | 4392 |
+| sf | 7 | 100 | 950 | 564 | 619 | 299 | 4467 |
+| fs | 0 | 20 | 646 | 519 | 790 | 472 | 4162 |
+| fs | 0 | 100 | 720 | 544 | 790 | 472 | 4237 |
+| fs | 7 | 20 | 806 | 519 | 790 | 463 | 4332 |
+| fs | 7 | 100 | 880 | 544 | 790 | 461 | 4407 |
 
-At the slow corner the cell flips 820 ps after WLEN rises, against a pulse of 970 ps at code 0, so the write finishes 150 ps early. The shortest margin over all corners is 93 ps, at ff with code 0 and a 20 ps edge. Code 0 gives the shortest pulse, and a higher code only lengthens it.
+At the slow corner the cell flips 820 ps after WLEN rises, against a pulse of 1000 ps at code 0, so the write finishes 180 ps early. The shortest margin over all corners is 108 ps, at ff with code 0 and a 20 ps edge. Code 0 gives the shortest pulse, and a higher code only lengthens it.
 
-At ss, BLB is the last node back within 50 mV of VDD after the write. That takes 992 ps from PCHB falling, or 531 ps from DONE falling. RBL is back more than 500 ps sooner, because it has three precharge instances.
+At ss, BLB is the last node back within 50 mV of VDD after the write. That takes 988 ps from PCHB falling, or 516 ps from DONE falling. RBL is back more than 500 ps sooner, because it has three precharge instances.
 
 ### Sizes of the write driver and the precharge
 
 The write driver started with 1.0 um devices. At tt they pulled BLB only to 0.66 V within the pulse and the cell did not flip (a run of this bench on a working copy, not kept). Each of the six stack devices is now 4.0 um in two fingers, which gives the margins above. The two fingers keep each device within the column pitch when it is drawn.
 
-The precharge keeps its 1.0 um devices. They bring BLB back within 50 mV of VDD 531 ps after DONE falls at ss, well inside the minimum precharge time below, and a larger precharge would only add load on PCHB.
+The precharge keeps its 1.0 um devices. They bring BLB back within 50 mV of VDD 516 ps after DONE falls at ss, well inside the minimum precharge time below, and a larger precharge would only add load on PCHB.
 
 ### Controller clock and minimum precharge time
 
 The controller's clock period is 1.5 ns. At the slow corner the kit's sg13g2_dfrbp_1 takes 0.43 ns from clock to Q into 23 fF with a 0.1 ns clock edge, and needs 0.19 ns of setup with sharp edges (sg13g2_stdcell_slow_1p08V_125C.lib). That leaves about 0.9 ns for hs_ctrl's next-state logic, about four NAND2 delays of 0.20 to 0.24 ns into 23 fF at that corner.
 
-The minimum precharge time counted from DONE low is one clock cycle, 1.5 ns. The longest time from DONE falling to the last node back within 50 mV of VDD is 531 ps, at ss after the write, so one cycle covers it nearly three times over. The study's controller uses exactly this minimum, so every PCHB rise in the tables above is judged at the shortest cycle that hs_ctrl will allow. hs_ctrl must also hold PCHB high for at least one clock after it drops WLEN, as the bench does.
+The minimum precharge time counted from DONE low is one clock cycle, 1.5 ns. The longest time from DONE falling to the last node back within 50 mV of VDD is 516 ps, at ss after the write, so one cycle covers it nearly three times over. The study's controller uses exactly this minimum, so every PCHB rise in the tables above is judged at the shortest cycle that hs_ctrl will allow. hs_ctrl must also hold PCHB high for at least one clock after it drops WLEN, as the bench does.
 
 The controller's clock and the cycles of the minimum precharge time live in hasp_strap/readpath.py as CLOCK_PS and PRECHARGE_CYCLES, so that the bench and the later controller take them from one place.
 
@@ -260,34 +260,108 @@ The controller's clock and the cycles of the minimum precharge time live in hasp
 
 | Parameter | Value | Reason |
 |---|---|---|
-| padding | 120 fF on BL, BLB and RBL (hs_bl_pad) | the plan's starting point. It slows the bitline to 0.18 to 0.54 mV/ps, so a gate delay that the replica does not track costs little split |
+| padding | 120 fF on BL, BLB and RBL (hs_bl_pad) | the plan's starting point. It slows the bitline to 0.17 to 0.54 mV/ps, so a gate delay that the replica does not track costs little split |
 | k | 7 active replica cells | the only value that meets both ends of the trim range at tt (lever table below), and it meets them at every corner |
-| lead | 114 to 274 ps over the corners, 170 ps at tt | one NAND3 with 0.6 um NMOS and one word-line inverter. It covers most of the detector's lag and the SE buffer, so the untracked part stays at 8 to 23 mV |
-| detector threshold | 458 to 544 mV below VDD in a DC sweep, 508 mV at tt | a PMOS of 4 um against an NMOS of 0.5 um sets the switching point high and gives the PMOS enough current to pull DET up fast. In the read, DET crosses half when RBL has fallen by 650 to 750 mV, because RBL keeps falling while DET rises |
-| write driver | 4.0 um a stack device | flips the far cell with 93 ps to spare at every corner |
-| precharge | 1.0 um a device, three instances on RBL | restores every bitline within 531 ps of DONE low at ss |
+| lead | 114 to 274 ps over the corners, 170 ps at tt | one NAND3 with 0.6 um NMOS and one word-line inverter. It covers most of the detector's lag and the SE buffer, so the untracked part stays at 4 to 19 mV |
+| detector threshold | 458 to 544 mV below VDD in a DC sweep, 508 mV at tt | a PMOS of 4 um against an NMOS of 0.5 um sets the switching point high and gives the PMOS enough current to pull DET up fast. In the read, DET crosses half when RBL has fallen by 610 to 750 mV, because RBL keeps falling while DET rises |
+| fixed replica load | NMOS gate of 1.0 x 0.8 um on RBL in hs_replica_trim, about 10 fF | puts code 0 about equally far inside its window at ss and at ff with the SE inverter in five fingers (The fixed replica load, below) |
+| write driver | 4.0 um a stack device | flips the far cell with 108 ps to spare at every corner |
+| precharge | 1.0 um a device, three instances on RBL | restores every bitline within 516 ps of DONE low at ss |
 | controller clock, minimum precharge | 1.5 ns, one cycle from DONE low | above |
 
-The trim unit is an NMOS gate of 1.0 x 1.35 um, about 19 fF with its switch. Seven units add 134 fF to the 149 fF of RBL at code 0 at tt, which moves the split by 63.1 mV in steps of 8.4 to 9.4 mV.
+The trim unit is an NMOS gate of 1.0 x 1.35 um, about 19 fF with its switch. Seven units add 134 fF to the 159 fF of RBL at code 0 at tt, which moves the split by 63.3 mV in steps of 8.5 to 9.4 mV. The fixed load of 1.0 x 0.8 um adds about 10 fF at every code.
 
 The levers were tried in the plan's order on the same bench at tt and a WLEN edge of 20 ps. Each row changes one lever from the design. They show how much room each lever gives, although no target needed one.
 
 | Lever | Code 0 | Code 7 | Code 0, every load halved | wl_to_se_ps at code 0 |
 |---|---|---|---|---|
-| design: padding x1, k = 7 | 95.7 | 158.8 | 52.3 | 296 |
-| padding x0.75 (90 fF) | 96.1 | 174.2 | 52.8 | 244 |
-| padding x1.25 (150 fF) | 95.1 | 148.1 | 51.8 | 347 |
-| k = 6 | 112.4 | 186.9 | 62.7 | 342 |
-| k = 8 | 83.0 | 137.5 | 44.4 | 261 |
+| design: padding x1, k = 7 | 98.1 | 161.3 | 51.7 | 302 |
+| padding x0.75 (90 fF) | 99.3 | 177.7 | 52.1 | 251 |
+| padding x1.25 (150 fF) | 97.0 | 150.1 | 51.2 | 353 |
+| k = 6 | 115.8 | 190.5 | 62.6 | 351 |
+| k = 8 | 84.6 | 139.3 | 43.4 | 265 |
 
-The padding moves the split at code 0 by under 1 mV, because it loads BL and RBL alike. Less padding gives a faster read and a wider trim range, and more padding narrows the trim range towards the 140 mV limit. k = 6 puts code 0 above 110 mV, and k = 8 puts code 0 below 85 mV and code 7 below 140 mV. The lead and the detector threshold, the last two levers, were not needed.
+The padding moves the split at code 0 by about 1 mV, because it loads BL and RBL alike. Less padding gives a faster read and a wider trim range, and more padding narrows the trim range towards the 140 mV limit. k = 6 puts code 0 above 110 mV, and k = 8 puts code 0 below 85 mV and code 7 below 140 mV. The lead was not needed. The detector threshold was tried when the SE inverter was drawn, and it moved the split by only 0.5 mV (The fixed replica load, below).
+
+### The fixed replica load
+
+Drawing the SE inverter in five fingers made SE faster. The kit's model gives the 14 um PMOS 4.8 um2 of drain area as one finger and 3.1 um2 as five, and the drawn fingers share their drains, so SE carries less of its own capacitance. With the schematic set to five fingers and nothing else changed, the split at code 0 fell from 95.7 mV in the run on commit efe13f0 to 91.4 mV at tt, and at ss code 0 fell from 87.0 to 83.0 mV and code 7 from 143.4 to 139.4 mV, below their targets of 85 and 140 mV. The tt figure of the first row below comes from `make study-read-path-drawn` on a clone of commit 6b204d9, whose tables the later run of that target replaced, and its ss and ff figures from runs of the bench on a clone of commit fb09bef, outside the study tables. The other rows are runs on a working copy of commit fb09bef with one change each, at a 20 ps edge, not kept, except the tt figure of the last row, which is the study's.
+
+| Change from the five-finger design | Code 0, ss | Code 7, ss | Code 0, ff | Code 0, tt |
+|---|---|---|---|---|
+| none | 83.0 | 139.4 | 98.3 | 91.4 |
+| detector NMOS 0.5 to 0.6 um | 83.4 | 140.1 | 99.1 | 92.0 |
+| SE inverter 4.0 / 11.0 um | 81.3 | 137.8 | 96.1 | 89.5 |
+| SE inverter 3.5 / 10.0 um | 80.7 | 137.1 | 95.3 | 88.8 |
+| NAND2 NMOS 2.0 to 1.5 um | 88.2 | 144.3 | 104.9 | 97.3 |
+| NAND2 NMOS 2.0 to 1.2 um | 93.9 | 149.9 | 112.1 | 103.8 |
+| fixed load, NMOS gate 1.0 / 0.5 um on RBL | 86.8 | 143.3 | 102.9 | 95.6 |
+| fixed load, NMOS gate 1.0 / 0.7 um on RBL | 88.3 | 144.8 | 104.6 | 97.3 |
+| fixed load, NMOS gate 1.0 / 0.8 um on RBL | 89.0 | 145.6 | 105.4 | 98.1 |
+
+Figures are splits in mV. A stronger detector NMOS moves the DC threshold by 9 mV at ss but the split by only 0.5 mV, because in the read DET crosses half while RBL is still falling fast. A smaller SE inverter loads SEB less, so SE comes sooner and the split falls. A weaker NAND2 pull-down delays SE and raises the split, but it does so with delay that the replica does not track, and the fault replica_load_halved halves only what is tracked. A fixed load on RBL raises the tracked part at every corner in proportion and leaves the untracked part alone, and the fault halves it with the rest of the replica load.
+
+We chose the fixed load of 1.0 / 0.8 um. It is drawn in hs_replica_trim, beside the switched units, with its gate on RBL. At 0.8 um, code 0 at ss and at ff sit about equally far inside their window. The study tables of this note were made again with it.
 
 ## Hand checks
 
-tests/test_read_path.py sets the split at code 0 beside the hand formula at the top of this note, with every term read from the same run. At tt and a WLEN edge of 20 ps, dV_det = 705.6 mV, C_rbl = 148.6 fF, C_bl = 142.3 fF, k = 7, slew = 0.328 mV/ps, t_untracked = 130.0 ps and t_lead = 170.1 ps give 105.3 mV of tracked split, less 13.2 mV, so 92.1 mV against 95.7 mV simulated, 3.8% low. The 100 ps run gives the same. The test passes within 25%, and fails when the lead is taken with the wrong sign or when k or C_rbl is doubled.
+tests/test_read_path.py sets the split at code 0 beside the hand formula at the top of this note, with every term read from the same run. At tt and a WLEN edge of 20 ps, dV_det = 699.0 mV, C_rbl = 159.1 fF, C_bl = 142.3 fF, k = 7, slew = 0.328 mV/ps, t_untracked = 119.4 ps and t_lead = 170.1 ps give 111.7 mV of tracked split, less 16.6 mV, so 95.0 mV against 98.1 mV simulated, 3.1% low. The 100 ps run gives the same. The test passes within 25%, and fails when the lead is taken with the wrong sign or when k or C_rbl is doubled.
 
-The same file sets precharge_ps at ss beside a second simulation: one hs_precharge on two lumped bitlines, each an hs_bl_pad and a linear capacitor for the rest of the 136.8 fF of C_bl, from BL at VDD and BLB at 0 V. The lumped pair takes 1073 ps against the bench's 992 ps at code 0 and a 20 ps edge, 8% slower. It leaves out the wire and the cells, and starts BLB at 0 V. The test passes within 25%, so it fails on a precharge time off by a factor of two either way. The pad stays a MOS gate in the lumped pair because its capacitance drops below threshold. A linear capacitor of the whole C_bl took 1327 ps, a third more than the bench.
+The same file sets precharge_ps at ss beside a second simulation: one hs_precharge on two lumped bitlines, each an hs_bl_pad and a linear capacitor for the rest of the 136.8 fF of C_bl, from BL at VDD and BLB at 0 V. The lumped pair takes 1073 ps against the bench's 988 ps at code 0 and a 20 ps edge, 9% slower. It leaves out the wire and the cells, and starts BLB at 0 V. The test passes within 25%, so it fails on a precharge time off by a factor of two either way. The pad stays a MOS gate in the lumped pair because its capacitance drops below threshold. A linear capacitor of the whole C_bl took 1327 ps, a third more than the bench.
+
+## Drawn replica path
+
+The replica cell, its column, the trim load and the detector are drawn to the schematics above. signoff's drc (every rule, LU.a and LU.b included), lvs and pex pass on each of them, except that the lone hs_replica keeps LU.a and LU.b open, like hs_bitcell, because it has no taps of its own.
+
+| Cell | Size in um | Layout |
+|---|---|---|
+| hs_replica | 2.67 x 2.77 | the bitcell with a Metal1 strap from the drain of the B-side pull-up to the VDD line, so QB is VDD. Its Metal3 word line stops 0.25 um inside each cell edge, so that it never joins the word line of the cell beside it |
+| hs_replica2x16 | 8.78 x 44.32 | a strap, the replica column, one bit column and a strap, in 16 mirrored rows. Rows 0, 2, 5, 8, 10, 12 and 15 go up through Via3 to a Metal4 replica word line, 0.3 um wide, over the replica column. The other nine rows have their word-line contact tied down to their ground line in Metal1, as in hs_dummy |
+| hs_replica_trim | 5.34 x 9.67 | the seven switched capacitors in two stacks at the outer edges and the fixed load at the top of the shorter right stack, the switches in one NWell column between the stacks with RBL as one Metal2 line over their drains, and the three inverters at the top, with a ptap1 and an N+ well tie |
+| hs_rbl_detect | 5.34 x 10.12 | the detector, the DONE buffer and the NAND2 in one row of columns whose NMOS and PMOS share a straight gate, with the SE inverter's NMOS below that row and its PMOS above it, with a ptap1 and an N+ well tie |
+
+The replica column is mirrored, as the first column after a strap is in the tile, so in hs_replica2x16 it meets a strap on one side and an unmirrored bitcell on the other. In the tile it will sit between the last strap and the right dummy column, which is the same pair of neighbours. The active rows are the ones that the bench uses, because both take them from hasp_strap/tile.py. The two supply cells are as wide as two bitcell columns, so that they fit under the replica column and the right dummy column.
+
+| Cell | Pin | Layer | Where |
+|---|---|---|---|
+| hs_replica | RBL, RBLB | Metal2 | the bitlines, as BL and BLB of the bitcell |
+| hs_replica | RWL | Metal3 | the word line stub |
+| hs_replica2x16 | RWL | Metal4 | the replica word line, near the top edge |
+| hs_replica2x16 | RBL, RBLB, BL, BLB, WL0 to WL15 | Metal2, Metal3 | labels on the replica and bit columns |
+| hs_replica_trim | RBL | Metal2 | top edge, at the cell's centre |
+| hs_replica_trim | TRIM0, TRIM1, TRIM2 | Metal2 | pads over the inverter PMOS row, TRIM2, TRIM0 and TRIM1 from the left |
+| hs_rbl_detect | RBL | Metal2 | top edge, 0.45 um from the left |
+| hs_rbl_detect | PCHB, DONE | Metal2 | pads inside the cell, to be reached from above |
+| hs_rbl_detect | SE | Metal2 | the SE trunk at the right edge |
+| hs_replica_trim, hs_rbl_detect | VSS, VDD | Metal1 | rails along the bottom and top edges |
+
+The SE inverter is drawn as five fingers of NMOS and five of PMOS, and its schematic says ng=5 for both. That made SE faster and the split smaller, and the fixed load in hs_replica_trim was added to bring the split back (The fixed replica load, above).
+
+### Detector threshold
+
+`make detector-threshold` sweeps RBL down from VDD with PCHB high, once on the schematic hs_rbl_detect and once on its extracted netlist, and finds the RBL voltage where DET crosses half the supply. It runs in `make test` and fails when the two differ by more than 10 mV at any corner, and when a sweep is missing, unreadable, or does not show DET rising once from VSS to VDD. The table is from `make detector-threshold DETECTOR_TABLE=doc/studies/detector_threshold.csv` on commit 6b204d9. Each figure is how far RBL is below VDD.
+
+| Corner | Schematic | Drawn and extracted | Difference |
+|---|---|---|---|
+| typical, 1.20 V, 25 C | 507.88 mV | 507.77 mV | -0.11 mV |
+| slow, 1.08 V, 125 C | 457.73 mV | 457.67 mV | -0.05 mV |
+| fast, 1.32 V, -55 C | 544.46 mV | 544.22 mV | -0.23 mV |
+
+The detector inverter is drawn at its schematic size, and DET is a short Metal1 net, so the drawn switching point differs by a quarter of a millivolt at most. The schematic figure at tt is also the one that the whole read-path deck finds (507.881 mV in doc/studies/read_path.csv), and tests/test_detector.py holds the lone sweep to it within 1 mV.
+
+### Split with the drawn replica path
+
+`make study-read-path-drawn` runs the read-path bench at tt, codes 0 and 7 and both WLEN edges, once with the schematics and once with the extracted hs_replica2x16, hs_replica_trim and hs_rbl_detect in place of the replica column, trim and detector. In the drawn run the replica column's bit column idles, with its word lines at VSS and its bitlines at VDD, as the right dummy column does in the tile. The tables are doc/studies/read_path_tt_schematic.csv and doc/studies/read_path_drawn.csv, from one run of the target on a clone of commit 955fbb5.
+
+| Code | WLEN edge | Schematic split | Drawn split | C_rbl schematic / drawn | Lead schematic / drawn | Untracked time schematic / drawn |
+|---|---|---|---|---|---|---|
+| 0 | 20 ps | 98.1 mV | 98.5 mV | 159.1 / 157.7 fF | 170.1 / 174.3 ps | 119.4 / 117.0 ps |
+| 0 | 100 ps | 98.1 mV | 98.5 mV | 159.1 / 157.7 fF | 170.2 / 174.3 ps | 119.4 / 117.0 ps |
+| 7 | 20 ps | 161.3 mV | 159.6 mV | 293.2 / 287.4 fF | 170.1 / 174.3 ps | 126.8 / 124.2 ps |
+| 7 | 100 ps | 161.3 mV | 159.6 mV | 293.2 / 287.4 fF | 170.2 / 174.3 ps | 126.8 / 124.2 ps |
+
+The drawn path moves the split by +0.5 mV at code 0 and by -1.7 mV at code 7. The drawn replica bitline is 1.4 fF lighter than the study's, which hangs the replica cells on the extracted BL wire of a bit column. At code 7 the drawn trim adds 4.4 fF less again, because each pair of switches shares one drain. The lead grows by 4.2 ps. In the drawn run WLI also drives the replica column's Metal4 word line, 10.3 fF of wire in the extraction, where the schematic replica word line had none. The extracted SE inverter is another 2.4 ps faster than its five-finger schematic. Both moves are small against the 85 to 110 mV window of code 0 and the 140 mV floor of code 7 at tt. The trim sweep on the drawn read path, which comes with the word-line paths and the padding, judges every target at every corner.
 
 ## What this note does not cover
 
-None of these cells is drawn yet, and the replica word line has no wire in the study. The replica cells see an ideal VSS. sf and fs run only at 1.20 V and 25 C, and the crossings (ss at -55 C, ff at 1.08 V and 125 C, sf and fs at 1.08 V and 125 C, and passives against transistors) are left to the crossings study. The write is judged on one cell at one data value, a 1 into a 0. The bench's controller is a model with the shortest delays hs_ctrl could give, not hs_ctrl itself.
+Only the replica path is drawn, and it is compared with the schematics at tt alone, at codes 0 and 7. In the study the replica word line has no wire and the replica cells see an ideal VSS. The drawn run has the replica column's own word line and ground network, but not the wire from hs_wlen_buffer to the column, nor the tile's ground grid around it. SE has no wire to the sixteen sense amplifiers in either run. sf and fs run only at 1.20 V and 25 C, and the crossings (ss at -55 C, ff at 1.08 V and 125 C, sf and fs at 1.08 V and 125 C, and passives against transistors) are left to the crossings study. The write is judged on one cell at one data value, a 1 into a 0. The bench's controller is a model with the shortest delays hs_ctrl could give, not hs_ctrl itself.
