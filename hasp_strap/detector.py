@@ -141,10 +141,10 @@ def main(argv=None):
     for row in rows:
         print(f"{row.corner:8} {row.schematic_mv:13.2f} {row.extracted_mv:13.2f} "
               f"{row.difference_mv:14.2f}{'' if row.passed else '  over ' + str(TOLERANCE_MV)}")
-    largest = worst(rows)
     if not all(math.isfinite(v) for row in rows for v in (row.schematic_mv, row.extracted_mv)):
         print("detector: error: a threshold is not finite", file=sys.stderr)
         return 1
+    largest = worst(rows)
     if not largest.passed:
         print(f"detector: the drawn threshold differs by {largest.difference_mv:.2f} mV at "
               f"{largest.corner}, more than {TOLERANCE_MV:g} mV", file=sys.stderr)

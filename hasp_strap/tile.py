@@ -1,7 +1,4 @@
-"""hs_sram16x16: the strapped bitcell array with its dummy ring and Metal4 power grid.
-
-The same floorplan draws hs_span8x2 and hs_replica2x16, the small arrays that hold the tapless
-cells between hs_strap taps."""
+"""hs_sram16x16, the strapped array with its dummy ring and power grid, and the small arrays."""
 
 from dataclasses import dataclass
 
@@ -256,13 +253,17 @@ def wire_replica_rows(layout, cell, column, placed_rows, g, active_rows, height)
     devices.pin(layout, cell, "Metal4", "RWL", x - half, height - 0.5, x + half, height - 0.1)
 
 
+def label_strap(layout, cell, column, y):
+    vss, vdd = strap.strap_x(strap.width())
+    devices.label(layout, cell, "Metal2", "VSS", column.x + sum(vss) / 2, y)
+    devices.label(layout, cell, "Metal2", "VDD", column.x + sum(vdd) / 2, y)
+
+
 def label_replica_columns(layout, cell, placed_columns, placed_rows, g, height):
     y = height / 2
     for column in placed_columns:
         if column.kind == "strap":
-            vss, vdd = strap.strap_x(strap.width())
-            devices.label(layout, cell, "Metal2", "VSS", column.x + sum(vss) / 2, y)
-            devices.label(layout, cell, "Metal2", "VDD", column.x + sum(vdd) / 2, y)
+            label_strap(layout, cell, column, y)
             continue
         names = ("RBL", "RBLB") if column.kind == "replica" else ("BL", "BLB")
         for name, x in zip(names, bitline_x(column, g)):

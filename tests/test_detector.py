@@ -138,3 +138,17 @@ def test_netlist_without_the_detector_node_fails(tmp_path):
     assert " DET " not in renamed.read_text()
     with pytest.raises(rowdeck.BenchError):
         detector.measure("typical", {"schematic": schematic, "extracted": renamed}, tmp_path)
+
+
+def test_command_fails_on_a_detector_that_switches_elsewhere(tmp_path, capsys):
+    # a detector NMOS of 0.8 um in place of 0.5 um moves the switching point by tens of mV
+    schematic = REPO / "cells" / "hs_rbl_detect.spice"
+    stronger = tmp_path / "stronger.spice"
+    text = schematic.read_text()
+    assert "XDN DET RBL VSS VSS sg13_lv_nmos w=0.5u" in text
+    stronger.write_text(text.replace("XDN DET RBL VSS VSS sg13_lv_nmos w=0.5u",
+                                     "XDN DET RBL VSS VSS sg13_lv_nmos w=0.8u"))
+    code = detector.main(["--schematic", str(schematic), "--extracted", str(stronger),
+                          "--corners", "typical", "--out", str(tmp_path / "runs")])
+    assert code == 1
+    assert "more than 10 mV" in capsys.readouterr().err

@@ -1,7 +1,7 @@
 """hs_span8x2: one strap span of bitcells between two hs_strap columns, in mirrored rows."""
 
 from hasp_strap import devices, tile
-from hasp_strap.cells import bitcell, strap
+from hasp_strap.cells import bitcell
 
 
 def columns(span, g):
@@ -21,9 +21,7 @@ def label_columns(layout, cell, placed, g, rows):
     y = g.height * rows / 2
     for column in placed:
         if column.kind == "strap":
-            vss, vdd = strap.strap_x(strap.width())
-            devices.label(layout, cell, "Metal2", "VSS", column.x + sum(vss) / 2, y)
-            devices.label(layout, cell, "Metal2", "VDD", column.x + sum(vdd) / 2, y)
+            tile.label_strap(layout, cell, column, y)
             continue
         if column.kind == "bit":
             names = (f"BL{column.index}", f"BLB{column.index}")
