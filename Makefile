@@ -22,7 +22,7 @@ SOURCES := $(wildcard hasp_strap/*.py hasp_strap/cells/*.py)
 .PHONY: all python gds netlists test pytest signoff study-sizing study-ground study-snm-positions \
 	study-runtime study-pulldown-width study-span study-write-positions study-leak study-hold \
 	study-hand study-trajectory study-retention-mismatch study-hold-settle study-read-path \
-	detector-threshold study-read-path-drawn clean
+	detector-threshold trim clean
 
 all: python gds netlists
 
@@ -110,9 +110,9 @@ study-hold-settle: $(EXTRACTED) python
 	$(PYTHON) -m hasp_strap.studies.retention settle --netlist $(EXTRACTED) \
 		--out build/study/hold_settle --table doc/studies/hold_settle.csv --jobs $(JOBS)
 
-# Drawn replica path against its schematics
-DRAWN_EXTRACTED := build/extracted/hs_replica2x16.spice build/extracted/hs_replica_trim.spice \
-	build/extracted/hs_rbl_detect.spice
+# Drawn read path against its schematics
+DRAWN := hs_replica2x16 hs_replica_trim hs_rbl_detect hs_wlen_buffer hs_row_driver hs_bl_pad
+DRAWN_EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 DETECTOR_TABLE ?= build/detector/threshold.csv
 
 $(DRAWN_EXTRACTED): build/extracted/%.spice: $(GDS) cells/%.spice
@@ -123,14 +123,18 @@ detector-threshold: build/extracted/hs_rbl_detect.spice python
 	$(PYTHON) -m hasp_strap.detector --schematic cells/hs_rbl_detect.spice \
 		--extracted build/extracted/hs_rbl_detect.spice --out build/detector --table $(DETECTOR_TABLE)
 
-# Read path at tt with the drawn replica column, trim and detector, beside a schematic run
-study-read-path-drawn: $(EXTRACTED) $(DRAWN_EXTRACTED) python
-	$(PYTHON) -m hasp_strap.studies.read_path --netlist $(EXTRACTED) --out build/study/read_path_tt \
-		--table doc/studies/read_path_tt_schematic.csv --corners tt --codes 0,7 --loads normal \
-		--jobs $(JOBS)
-	$(PYTHON) -m hasp_strap.studies.read_path --netlist $(EXTRACTED) --drawn build/extracted \
-		--out build/study/read_path_drawn --table doc/studies/read_path_drawn.csv --corners tt \
-		--codes 0,7 --loads normal --jobs $(JOBS)
+# Trim sweep at tt, ss and ff, once on the schematics and once on the drawn read path. Both
+# run before make fails on a target that either one misses.
+TRIM_CORNERS ?= tt,ss,ff
+
+trim: $(EXTRACTED) $(DRAWN_EXTRACTED) python
+	$(PYTHON) benches/trim.py --netlist $(EXTRACTED) --out build/trim/schematic \
+		--table doc/studies/trim_schematic.csv --report doc/studies/trim_schematic_report.csv \
+		--corners $(TRIM_CORNERS) --jobs $(JOBS); schematic=$$?; \
+	$(PYTHON) benches/trim.py --netlist $(EXTRACTED) --drawn build/extracted --out build/trim/drawn \
+		--table doc/studies/trim_drawn.csv --report doc/studies/trim_drawn_report.csv \
+		--corners $(TRIM_CORNERS) --jobs $(JOBS); drawn=$$?; \
+	test $$schematic -eq 0 && test $$drawn -eq 0
 
 # Read path at schematic level on the extracted bit column
 READ_PATH_CORNERS ?= tt,ss,ff,sf,fs

@@ -11,8 +11,9 @@ CELLS = Path(__file__).resolve().parents[1] / "cells"
 PERIPHERY = ["hs_bl_pad", "hs_precharge", "hs_write_driver", "hs_sense_amp", "hs_out_latch",
              "hs_replica", "hs_replica_trim", "hs_rbl_detect", "hs_wlen_buffer", "hs_row_driver"]
 
-# Extracted cells that replace the replica column, trim and detector with --drawn
-DRAWN = ("hs_replica2x16", "hs_replica_trim", "hs_rbl_detect")
+# Extracted cells that replace their schematics with --drawn
+DRAWN = ("hs_replica2x16", "hs_replica_trim", "hs_rbl_detect", "hs_wlen_buffer", "hs_row_driver",
+         "hs_bl_pad")
 
 # Active replica cells and the replica bitline's precharge instances
 REPLICA_ACTIVE = tile.REPLICA_ACTIVE
@@ -161,7 +162,8 @@ def load_netlists(extracted, variant, folder, drawn=None):
     The halved load takes half of every load on the replica bitline: 8 replica cells on the wire
     at half its R and C, half the padding and half of each trim unit. The column's halved load
     takes the first two only. With drawn, a folder of extracted netlists, the drawn replica
-    column, trim and detector replace their schematics, at the design's own load."""
+    column, trim, detector, word-line paths and padding replace their schematics, at the
+    design's own load."""
     variant.check()
     folder = Path(folder)
     slice_text, _ = column.slice_column(extracted, COLUMN, ROWS)
@@ -207,7 +209,8 @@ def circuit_lines(cells):
     """The column, its periphery and the replica path; cells names the pad and trim subcircuits."""
     lines = ["Xcolumn bl blb " + " ".join(f"wl{w}" for w in range(rowdeck.WORDS))
              + " vdd vss hs_column"]
-    lines += [f"Xpad_bl bl vss {cells['bitline_pad']}", f"Xpad_blb blb vss {cells['bitline_pad']}",
+    lines += [f"Xpad_bl bl vdd vss {cells['bitline_pad']}",
+              f"Xpad_blb blb vdd vss {cells['bitline_pad']}",
               "Xprecharge bl blb pchb vdd hs_precharge",
               "Xwrite bl blb wlw we d vdd vss hs_write_driver",
               "Xsense bl blb se pchb sl slb vdd vss hs_sense_amp",
@@ -217,7 +220,7 @@ def circuit_lines(cells):
 
     # replica path
     lines += ["Xreplica rbl rblb wli vdd vss hs_replica_column",
-              f"Xpad_rbl rbl vss {cells['replica_pad']}",
+              f"Xpad_rbl rbl vdd vss {cells['replica_pad']}",
               f"Xtrim rbl trim0 trim1 trim2 vdd vss {cells['trim']}",
               "Xdetect rbl pchb se done vdd vss hs_rbl_detect",
               "Xwlen wlen wli wlw vdd vss hs_wlen_buffer"]
@@ -599,7 +602,7 @@ def lumped_precharge_deck(header, vdd, c_bl_ff):
              f"VDD vdd 0 {vdd}",
              f"VPCHB pchb 0 pwl(0 {vdd} {fall}p {vdd} {fall + ramp_ps(EDGE_PS):.1f}p 0)",
              "Xprecharge bl blb pchb vdd hs_precharge",
-             "Xpad_bl bl vss hs_bl_pad", "Xpad_blb blb vss hs_bl_pad", "VSS vss 0 0",
+             "Xpad_bl bl vdd vss hs_bl_pad", "Xpad_blb blb vdd vss hs_bl_pad", "VSS vss 0 0",
              f"CBL bl 0 {c_bl_ff - PAD_FF:.4g}f", f"CBLB blb 0 {c_bl_ff - PAD_FF:.4g}f",
              f".ic v(bl)={vdd} v(blb)=0",
              ".control", "set num_threads=1", "option klu", "tran 1p 5n",
