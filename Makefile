@@ -15,7 +15,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-CELLS := hs_bitcell hs_dummy hs_replica hs_replica_trim hs_rbl_detect hs_wlen_buffer hs_bl_pad hs_strap hs_span8x2 hs_replica2x16 hs_sram16x16
+CELLS := hs_bitcell hs_dummy hs_replica hs_replica_trim hs_rbl_detect hs_wlen_buffer hs_row_driver hs_bl_pad hs_strap hs_span8x2 hs_replica2x16 hs_sram16x16
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard hasp_strap/*.py hasp_strap/cells/*.py)
 

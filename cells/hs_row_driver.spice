@@ -8,6 +8,6 @@ XPB WLB PB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 XPC WLB WLI VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * word-line inverter
-XWN WL WLB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XWP WL WLB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+XWN WL WLB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XWP WL WLB VDD VDD sg13_lv_pmos w=2u l=0.13u ng=4
 .ends hs_row_driver

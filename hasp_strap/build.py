@@ -9,7 +9,7 @@ import klayout.db as db  # noqa: E402
 
 from hasp_strap import tech, tile  # noqa: E402
 from hasp_strap.cells import (  # noqa: E402
-    bitcell, detector, pad, replica, span, strap, trim, wlen_buffer)
+    bitcell, detector, pad, replica, row_driver, span, strap, trim, wlen_buffer)
 
 
 def new_layout():
@@ -29,6 +29,7 @@ def library(span_columns=8):
         ("hs_replica_trim", lambda layout: trim.draw(layout)),
         ("hs_rbl_detect", lambda layout: detector.draw(layout)),
         ("hs_wlen_buffer", lambda layout: wlen_buffer.draw(layout)),
+        ("hs_row_driver", lambda layout: row_driver.draw(layout)),
         ("hs_bl_pad", lambda layout: pad.draw(layout)),
         ("hs_span8x2", lambda layout: span.draw(layout, "hs_span8x2", span=8, rows=2)),
         ("hs_replica2x16", lambda layout: tile.draw_replica(layout)),
