@@ -58,6 +58,24 @@ def place(cell, child, x, y, rotation=0, mirror=False):
     return cell.insert(db.CellInstArray(child.cell_index(), transform))
 
 
+# Offsets inside the kit's nmos and pmos PCells at L = 0.13 um, from the left edge of the Activ
+FINGER_PITCH = 0.51
+
+
+def contact_column(x, index):
+    """Metal1 over the contact column `index` of a device whose Activ starts at x."""
+    left = x + 0.07 + FINGER_PITCH * index
+    return left, left + tech.CONT_SIZE
+
+
+def contact_centre(x, index):
+    return x + 0.15 + FINGER_PITCH * index
+
+
+def gate(x, index=0):
+    left = x + 0.34 + FINGER_PITCH * index
+    return left, left + 0.13
+
 def mosfet(layout, kind, width, length, fingers=1):
     model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[kind]
     return pcell(layout, kind, model=model, w=f"{width:.3f}u", l=f"{length:.3f}u",

@@ -5,6 +5,7 @@ import re
 
 import pytest
 
+from hasp_strap import devices
 from hasp_strap.cells import wlen_buffer
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -12,13 +13,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 def schematic_devices():
     """Each device of the committed schematic as name: (width in um, fingers)."""
-    devices = {}
+    found = {}
     for line in (ROOT / "cells" / "hs_wlen_buffer.spice").read_text().splitlines():
         if line.startswith("X"):
             width = float(re.search(r"\bw=([\d.]+)u", line).group(1))
             fingers = int(re.search(r"\bng=(\d+)", line).group(1))
-            devices[line.split()[0]] = (width, fingers)
-    return devices
+            found[line.split()[0]] = (width, fingers)
+    return found
 
 
 def test_rails_by_hand():
@@ -42,8 +43,8 @@ def test_branches_mirror_about_the_middle():
     assert wlen_buffer.ROW_X == pytest.approx(0.48)
     middle = wlen_buffer.WIDTH / 2
     assert wlen_buffer.INPUT_X + wlen_buffer.ACTIV / 2 == pytest.approx(middle)
-    row_drain = wlen_buffer.centre(wlen_buffer.ROW_X, 1)
-    write_drain = wlen_buffer.centre(wlen_buffer.WRITE_X, 1)
+    row_drain = devices.contact_centre(wlen_buffer.ROW_X, 1)
+    write_drain = devices.contact_centre(wlen_buffer.WRITE_X, 1)
     assert row_drain + write_drain == pytest.approx(2 * middle)
 
 

@@ -15,10 +15,7 @@ INVERTER_P_FINGERS = 4
 LENGTH = 0.13
 
 # Offsets inside the kit's nmos and pmos PCells
-FINGER_PITCH = 0.51
-GATE_OFFSET = 0.34
 HEAD = 0.30
-CONT_IN_HEAD = 0.07
 GATE_ENDCAP = 0.18
 PSD_OVERHANG = 0.30             # the pmos PCell's pSD beyond the ends of its Activ
 
@@ -32,8 +29,8 @@ WORD_LINE_STUB = 0.75           # Metal2 of the word-line via stack, long enough
 # Columns, left to right: the ties and the WLI contact, the NAND, the inverter
 TIE_X = tech.NWELL_OVER_NTIE
 NAND_X = TIE_X + TIE + tech.ACTIV_SPACE
-INVERTER_X = NAND_X + 3 * FINGER_PITCH + HEAD + tech.ACTIV_SPACE
-WIDTH = round(INVERTER_X + INVERTER_P_FINGERS * FINGER_PITCH + HEAD + tech.NWELL_OVER_PACTIV, 3)
+INVERTER_X = NAND_X + 3 * devices.FINGER_PITCH + HEAD + tech.ACTIV_SPACE
+WIDTH = round(INVERTER_X + INVERTER_P_FINGERS * devices.FINGER_PITCH + HEAD + tech.NWELL_OVER_PACTIV, 3)
 WLI_X = NAND_X - 0.28              # WLI contact, its Metal1 pad clear of the NAND's VSS column
 WLI_PAD = (WLI_X - 0.21, WLI_X + 0.17)  # Metal1 under the WLI via, wide enough for M1.d
 
@@ -68,7 +65,7 @@ class Geometry:
     @property
     def word_line_x(self):
         """Centre of the Via1 and Via2 stack on the inverter's NMOS drain column."""
-        return column_centre(INVERTER_X, 1)
+        return devices.contact_centre(INVERTER_X, 1)
 
     @property
     def word_line(self):
@@ -95,21 +92,6 @@ def geometry(pitch=bitcell.geometry().height, word_line_y=bitcell.geometry().str
     return Geometry(pitch, word_line_y)
 
 
-def column(x, index):
-    """Metal1 over the contact column `index` of a device whose Activ starts at x."""
-    left = x + CONT_IN_HEAD + FINGER_PITCH * index
-    return left, left + tech.CONT_SIZE
-
-
-def column_centre(x, index):
-    return x + HEAD / 2 + FINGER_PITCH * index
-
-
-def gate(x, index):
-    left = x + GATE_OFFSET + FINGER_PITCH * index
-    return left, left + LENGTH
-
-
 def contact(layout, cell, x, y):
     half = tech.CONT_SIZE / 2
     devices.box(layout, cell, "Cont", x - half, y - half, x + half, y + half)
@@ -130,7 +112,7 @@ def place_transistors(layout, cell):
     nand_n = devices.mosfet(layout, "nmos", NAND_N, LENGTH)
     nand_p = devices.mosfet(layout, "pmos", NAND_P, LENGTH)
     for index in range(3):
-        x = NAND_X + FINGER_PITCH * index
+        x = NAND_X + devices.FINGER_PITCH * index
         devices.place(cell, nand_n, x, NMOS_Y)
         devices.place(cell, nand_p, x, PMOS_Y)
     devices.place(cell, devices.mosfet(layout, "nmos", INVERTER_N, LENGTH, INVERTER_N_FINGERS),
@@ -143,11 +125,11 @@ def nand_gates(layout, cell):
     """Gate 0 is WLI, gate 1 PB and gate 2 PA, so that WLB sits beside the inverter."""
     bottom, top = NMOS_TOP + GATE_ENDCAP, PMOS_Y - GATE_ENDCAP
     for index in range(3):
-        left, right = gate(NAND_X, index)
+        left, right = devices.gate(NAND_X, index)
         devices.box(layout, cell, "GatPoly", left, bottom, right, top)
 
     # WLI: a branch over the NMOS to a contact left of it
-    left, right = gate(NAND_X, 0)
+    left, right = devices.gate(NAND_X, 0)
     branch = NMOS_TOP + tech.POLY_TO_ACTIV
     pad_left = WLI_X - PAD / 2
     devices.box(layout, cell, "GatPoly", pad_left, branch, right, branch + tech.POLY_WIDTH)
@@ -159,15 +141,15 @@ def nand_gates(layout, cell):
     devices.box(layout, cell, "Metal1", WLI_PAD[0], WLI_Y - reach, WLI_PAD[1], WLI_Y + reach)
 
     # PB on the low track, its pad flush with the gate's right edge to clear the PA pad
-    left, right = gate(NAND_X, 1)
+    left, right = devices.gate(NAND_X, 1)
     x = right - PAD / 2
     poly_contact(layout, cell, right - PAD, right, x, LOW_TRACK)
     pb_end = x + tech.CONT_SIZE / 2 + tech.M1_ENDCAP_CONT
     track(layout, cell, 0, pb_end, LOW_TRACK)
 
     # PA on the high track, its contact pushed left to clear the WLB column by M1.b
-    left, right = gate(NAND_X, 2)
-    x = column(NAND_X, 3)[0] - tech.M1_SPACE - tech.CONT_SIZE / 2
+    left, right = devices.gate(NAND_X, 2)
+    x = devices.contact_column(NAND_X, 3)[0] - tech.M1_SPACE - tech.CONT_SIZE / 2
     poly_contact(layout, cell, right - PAD, right, x, HIGH_TRACK)
     half = tech.CONT_SIZE / 2
     reach = half + tech.M1_ENDCAP_CONT
@@ -178,10 +160,10 @@ def nand_gates(layout, cell):
 def nand_output(layout, cell):
     """WLB: the NMOS drain straight up to the right PMOS drain, the left PMOS drain over Metal2,
     and the low track to the inverter gate."""
-    left, right = column(NAND_X, 3)
+    left, right = devices.contact_column(NAND_X, 3)
     devices.box(layout, cell, "Metal1", left, NMOS_TOP, right, PMOS_Y)
     y = PMOS_Y + NAND_P / 2
-    first, last = column_centre(NAND_X, 1), column_centre(NAND_X, 3)
+    first, last = devices.contact_centre(NAND_X, 1), devices.contact_centre(NAND_X, 3)
     for x in (first, last):
         devices.via(layout, cell, 1, x, y)
     half = tech.VIA_SIZE / 2 + tech.MN_ENDCAP_VIA
@@ -193,14 +175,14 @@ def nand_output(layout, cell):
 def inverter_gates(layout, cell, wlb_left):
     """The four PMOS gates on a bar along the low track, contacted left of the inverter."""
     for index in range(INVERTER_P_FINGERS):
-        left, right = gate(INVERTER_X, index)
+        left, right = devices.gate(INVERTER_X, index)
         bottom = NMOS_TOP + GATE_ENDCAP if index < INVERTER_N_FINGERS else LOW_TRACK
         devices.box(layout, cell, "GatPoly", left, bottom, right, PMOS_Y - GATE_ENDCAP)
-    first = gate(INVERTER_X, 0)
-    last = gate(INVERTER_X, INVERTER_P_FINGERS - 1)
+    first = devices.gate(INVERTER_X, 0)
+    last = devices.gate(INVERTER_X, INVERTER_P_FINGERS - 1)
     half = tech.POLY_WIDTH / 2
     devices.box(layout, cell, "GatPoly", first[0], LOW_TRACK - half, last[1], LOW_TRACK + half)
-    x = column_centre(INVERTER_X, 0)
+    x = devices.contact_centre(INVERTER_X, 0)
     poly_contact(layout, cell, INVERTER_X, first[1], x, LOW_TRACK)
     track(layout, cell, wlb_left, x + tech.CONT_SIZE / 2 + tech.M1_ENDCAP_CONT, LOW_TRACK)
 
@@ -208,9 +190,9 @@ def inverter_gates(layout, cell, wlb_left):
 def inverter_output(layout, cell, g):
     """WL: the NMOS drain straight up to the first PMOS drain, the second PMOS drain across the
     high track, and the via stack to Metal3."""
-    left, right = column(INVERTER_X, 1)
+    left, right = devices.contact_column(INVERTER_X, 1)
     devices.box(layout, cell, "Metal1", left, NMOS_TOP, right, PMOS_Y)
-    far = column(INVERTER_X, 3)
+    far = devices.contact_column(INVERTER_X, 3)
     devices.box(layout, cell, "Metal1", far[0], HIGH_TRACK, far[1], PMOS_Y)
     track(layout, cell, left, far[1], HIGH_TRACK)
 
@@ -225,10 +207,10 @@ def inverter_output(layout, cell, g):
 
 def ground(layout, cell):
     devices.box(layout, cell, "Metal1", 0, 0, WIDTH, SUPPLY)
-    left, right = column(NAND_X, 0)
+    left, right = devices.contact_column(NAND_X, 0)
     devices.box(layout, cell, "Metal1", left, 0, right, NMOS_Y)
     for index in range(0, INVERTER_N_FINGERS + 1, 2):
-        left, right = column(INVERTER_X, index)
+        left, right = devices.contact_column(INVERTER_X, index)
         devices.box(layout, cell, "Metal1", left, 0, right, INVERTER_N_Y)
 
     # Substrate tie; its pSD runs to the bottom edge, to merge with the next row's, and to the left
@@ -246,7 +228,7 @@ def supply(layout, cell, g):
     devices.box(layout, cell, "Metal1", 0, g.vdd_line, WIDTH, g.pitch)
     for x, indices in ((NAND_X, (0, 2)), (INVERTER_X, range(0, INVERTER_P_FINGERS + 1, 2))):
         for index in indices:
-            left, right = column(x, index)
+            left, right = devices.contact_column(x, index)
             devices.box(layout, cell, "Metal1", left, PMOS_TOP, right, g.vdd_line)
 
     # Well tie at the top left, NW.e inside the cell's own NWell
@@ -260,7 +242,7 @@ def wells(layout, cell, g):
     devices.box(layout, cell, "NWell", 0, PMOS_Y - tech.NWELL_OVER_PACTIV, WIDTH, g.pitch)
 
     # One pSD over both PMOS rows up to the edge, to avoid a pSD.b gap to the next row's
-    right = INVERTER_X + INVERTER_P_FINGERS * FINGER_PITCH + HEAD + tech.PSD_OVER_PACTIV_NWELL
+    right = INVERTER_X + INVERTER_P_FINGERS * devices.FINGER_PITCH + HEAD + tech.PSD_OVER_PACTIV_NWELL
     devices.box(layout, cell, "pSD", NAND_X - tech.PSD_OVER_PACTIV_NWELL, PMOS_Y - PSD_OVERHANG,
                 right, g.pitch)
 

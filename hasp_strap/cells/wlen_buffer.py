@@ -3,7 +3,6 @@
 from hasp_strap import devices, tech
 
 WIDTH = 5.34                    # two bitcell column pitches
-PITCH = 0.51                    # finger pitch of the kit's nmos and pmos PCells
 HEAD = 0.30                     # source or drain Activ beside a gate
 RAIL = 0.30
 PAD = 0.30                      # poly pad around one contact
@@ -21,7 +20,7 @@ LENGTH = 0.13
 FINGERS = 2                     # every device, its drain between the two fingers
 
 # Activ left edges, mirrored about the middle of the cell
-ACTIV = FINGERS * PITCH + HEAD
+ACTIV = FINGERS * devices.FINGER_PITCH + HEAD
 INPUT_X = (WIDTH - ACTIV) / 2
 ROW_X = INPUT_X - ACTIV - tech.ACTIV_SPACE
 WRITE_X = INPUT_X + ACTIV + tech.ACTIV_SPACE
@@ -35,19 +34,6 @@ PMOS_BOTTOM = WLN_TRACK + tech.CONT_SIZE / 2 + tech.M1_SPACE
 PMOS_TOP = PMOS_BOTTOM + BRANCH_P / FINGERS
 VDD_RAIL = PMOS_TOP + tech.M1_SPACE
 HEIGHT = round(VDD_RAIL + RAIL, 3)
-
-
-def column(x, index):
-    """Metal1 over the contact column `index` of a device whose Activ starts at x."""
-    return x + 0.07 + PITCH * index, x + 0.23 + PITCH * index
-
-
-def centre(x, index):
-    return x + 0.15 + PITCH * index
-
-
-def gate(x, index=0):
-    return x + 0.34 + PITCH * index, x + 0.47 + PITCH * index
 
 
 def place_transistors(layout, cell):
@@ -75,28 +61,28 @@ def poly_contact(layout, cell, left, y):
 def gate_bar(layout, cell, x, y):
     """Join both fingers of the device at x on poly, centred on y."""
     half = tech.POLY_WIDTH / 2
-    devices.box(layout, cell, "GatPoly", gate(x, 0)[0], y - half, gate(x, FINGERS - 1)[1], y + half)
+    devices.box(layout, cell, "GatPoly", devices.gate(x, 0)[0], y - half, devices.gate(x, FINGERS - 1)[1], y + half)
 
 
 def gates(layout, cell):
     """Returns the x of the two WLEN contacts, and of the two WLN contacts, row branch first."""
     for x in (ROW_X, INPUT_X, WRITE_X):
         for index in range(FINGERS):
-            left, right = gate(x, index)
+            left, right = devices.gate(x, index)
             devices.box(layout, cell, "GatPoly", left, NMOS_TOP, right, PMOS_BOTTOM)
         gate_bar(layout, cell, x, INPUT_TRACK if x == INPUT_X else WLN_TRACK)
 
     # Contact the input on both sides, so that each branch sees the same WLEN pad beside it
-    wlen = (poly_contact(layout, cell, gate(INPUT_X, 0)[0] - PAD, INPUT_TRACK),
-            poly_contact(layout, cell, gate(INPUT_X, FINGERS - 1)[1], INPUT_TRACK))
-    row = poly_contact(layout, cell, gate(ROW_X, FINGERS - 1)[1], WLN_TRACK)
-    write = poly_contact(layout, cell, gate(WRITE_X, 0)[0] - PAD, WLN_TRACK)
+    wlen = (poly_contact(layout, cell, devices.gate(INPUT_X, 0)[0] - PAD, INPUT_TRACK),
+            poly_contact(layout, cell, devices.gate(INPUT_X, FINGERS - 1)[1], INPUT_TRACK))
+    row = poly_contact(layout, cell, devices.gate(ROW_X, FINGERS - 1)[1], WLN_TRACK)
+    write = poly_contact(layout, cell, devices.gate(WRITE_X, 0)[0] - PAD, WLN_TRACK)
     return wlen, row, write
 
 
 def drain_across(layout, cell, x):
     """Metal1 across the gap from the NMOS drain to the PMOS drain of the device at x."""
-    left, right = column(x, 1)
+    left, right = devices.contact_column(x, 1)
     devices.box(layout, cell, "Metal1", left, NMOS_TOP, right, PMOS_BOTTOM)
 
 
@@ -116,7 +102,7 @@ def outputs(layout, cell):
     wires = []
     for name, x in (("WLI", ROW_X), ("WLW", WRITE_X)):
         drain_across(layout, cell, x)
-        via_x, via_y = centre(x, 1), PMOS_TOP - TRACK / 2
+        via_x, via_y = devices.contact_centre(x, 1), PMOS_TOP - TRACK / 2
         devices.via(layout, cell, 1, via_x, via_y)
         wire = (via_x - 0.1, via_y - TRACK / 2, via_x + 0.1, HEIGHT)
         devices.box(layout, cell, "Metal2", *wire)
@@ -143,7 +129,7 @@ def ground(layout, cell):
 
     for x in (ROW_X, WRITE_X):
         for index in (0, FINGERS):
-            left, right = column(x, index)
+            left, right = devices.contact_column(x, index)
             devices.box(layout, cell, "Metal1", left, 0, right, NMOS_BOTTOM)
 
     # Substrate tie under the input NMOS, on one plate with its sources. Keep the tie down on the
@@ -151,11 +137,11 @@ def ground(layout, cell):
     tie_length = 0.30
     plate_top = RAIL + tie_length
     devices.place(cell, devices.ptap(layout, TIE_WIDTH, tie_length), (WIDTH - TIE_WIDTH) / 2, RAIL)
-    devices.box(layout, cell, "Metal1", column(INPUT_X, 0)[0], 0, column(INPUT_X, FINGERS)[1],
+    devices.box(layout, cell, "Metal1", devices.contact_column(INPUT_X, 0)[0], 0, devices.contact_column(INPUT_X, FINGERS)[1],
                 plate_top)
     input_bottom = NMOS_TOP - INPUT_N / FINGERS
     for index in (0, FINGERS):
-        left, right = column(INPUT_X, index)
+        left, right = devices.contact_column(INPUT_X, index)
         devices.box(layout, cell, "Metal1", left, plate_top, right, input_bottom)
 
 
@@ -164,7 +150,7 @@ def supply(layout, cell):
 
     for x in (ROW_X, WRITE_X):
         for index in (0, FINGERS):
-            left, right = column(x, index)
+            left, right = devices.contact_column(x, index)
             devices.box(layout, cell, "Metal1", left, PMOS_TOP, right, VDD_RAIL)
 
     # Well tie above the input PMOS, on one plate with its sources
@@ -173,10 +159,10 @@ def supply(layout, cell):
     tie_y = input_top + PSD_OVERHANG + tech.PSD_TO_NACTIV_NWELL + tie_half
     devices.well_tie(layout, cell, WIDTH / 2, tie_y, TIE_WIDTH, 2)
     plate_bottom = tie_y - tech.CONT_SIZE / 2 - tech.M1_ENDCAP_CONT
-    devices.box(layout, cell, "Metal1", column(INPUT_X, 0)[0], plate_bottom,
-                column(INPUT_X, FINGERS)[1], VDD_RAIL)
+    devices.box(layout, cell, "Metal1", devices.contact_column(INPUT_X, 0)[0], plate_bottom,
+                devices.contact_column(INPUT_X, FINGERS)[1], VDD_RAIL)
     for index in (0, FINGERS):
-        left, right = column(INPUT_X, index)
+        left, right = devices.contact_column(INPUT_X, index)
         devices.box(layout, cell, "Metal1", left, input_top, right, plate_bottom)
 
 
