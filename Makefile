@@ -123,18 +123,13 @@ detector-threshold: build/extracted/hs_rbl_detect.spice python
 	$(PYTHON) -m hasp_strap.detector --schematic cells/hs_rbl_detect.spice \
 		--extracted build/extracted/hs_rbl_detect.spice --out build/detector --table $(DETECTOR_TABLE)
 
-# Trim sweep at tt, ss and ff, once on the schematics and once on the drawn read path. Both
-# run before make fails on a target that either one misses.
+# Trim sweep at tt, ss and ff on the drawn read path; make study-read-path gives the schematics
 TRIM_CORNERS ?= tt,ss,ff
 
 trim: $(EXTRACTED) $(DRAWN_EXTRACTED) python
-	$(PYTHON) benches/trim.py --netlist $(EXTRACTED) --out build/trim/schematic \
-		--table doc/studies/trim_schematic.csv --report doc/studies/trim_schematic_report.csv \
-		--corners $(TRIM_CORNERS) --jobs $(JOBS); schematic=$$?; \
-	$(PYTHON) benches/trim.py --netlist $(EXTRACTED) --drawn build/extracted --out build/trim/drawn \
+	$(PYTHON) benches/trim.py --netlist $(EXTRACTED) --drawn build/extracted --out build/trim \
 		--table doc/studies/trim_drawn.csv --report doc/studies/trim_drawn_report.csv \
-		--corners $(TRIM_CORNERS) --jobs $(JOBS); drawn=$$?; \
-	test $$schematic -eq 0 && test $$drawn -eq 0
+		--corners $(TRIM_CORNERS) --jobs $(JOBS)
 
 # Read path at schematic level on the extracted bit column
 READ_PATH_CORNERS ?= tt,ss,ff,sf,fs

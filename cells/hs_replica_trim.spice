@@ -12,7 +12,7 @@ XI2N T2B TRIM2 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XI2P T2B TRIM2 VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 
 * fixed load, which puts code 0 inside its window at every corner
-XCF VSS RBL VSS VSS sg13_lv_nmos w=1u l=0.8u ng=1
+XCF VSS RBL VSS VSS sg13_lv_nmos w=1u l=0.3u ng=1
 
 * TRIM0, one unit
 XS0 RBL T0B L0 VDD sg13_lv_pmos w=1u l=0.13u ng=1

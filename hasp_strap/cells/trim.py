@@ -9,7 +9,7 @@ SWITCH_WIDTH = 1.0
 SWITCH_LENGTH = 0.13
 CAPACITOR_WIDTH = 1.0
 CAPACITOR_LENGTH = 1.35
-FIXED_LOAD_LENGTH = 0.8
+FIXED_LOAD_LENGTH = 0.3
 INVERTER_NMOS_WIDTH = 0.3
 INVERTER_PMOS_WIDTH = 0.6
 INVERTER_LENGTH = 0.13
@@ -111,12 +111,14 @@ def place_capacitors(layout, cell):
 
 
 def place_fixed_load(layout, cell, stacks):
-    """The fixed load tops the right stack; returns the top of its Activ.
+    """The fixed load tops the right stack, an Activ space above its last capacitor; returns
+    the top of its Activ.
 
     Its gate contact sits level with the single TRIM0 switch, so a Metal1 strap reaches that
     switch's drain column, which is RBL."""
     load = devices.mosfet(layout, "nmos", CAPACITOR_WIDTH, FIXED_LOAD_LENGTH)
-    bottom = CAPACITOR_BOTTOM + len(stacks[1]) * CAPACITOR_PITCH
+    below = CAPACITOR_BOTTOM + (len(stacks[1]) - 1) * CAPACITOR_PITCH + CAPACITOR_ACTIV
+    bottom = below + tech.ACTIV_SPACE
 
     # Contact the gate at its top, so that the strap meets the drain column alongside the RBL
     # via's Metal1. Halfway up, it would leave an M1.b notch under that via.
