@@ -186,12 +186,12 @@ def test_scaled_capacitors_scales_only_the_capacitors_and_renames():
     switches = re.findall(r"^XS\S+ .* w=([\d.]+)u", half, re.M)
     assert switches == re.findall(r"^XS\S+ .* w=([\d.]+)u", text, re.M)
     # the fault halves the fixed load on RBL with the switched units
-    assert re.search(r"^XCF VSS RBL .* w=0.5u l=0.8u", half, re.M)
+    assert re.search(r"^XCF VSS RBL .* w=0.5u l=0.3u", half, re.M)
 
 
 @pytest.mark.parametrize("text", [
-    ".subckt pad BL VSS\nXC0 VSS BL VSS VSS sg13_lv_nmos l=1u\n.ends pad\n",
-    ".subckt pad BL VSS\nXC0 VSS BL VSS VSS sg13_lv_nmos w=1u l=1u\n",
+    ".subckt pad BL VDD VSS\nXC0 VSS BL VSS VSS sg13_lv_nmos l=1u\n.ends pad\n",
+    ".subckt pad BL VDD VSS\nXC0 VSS BL VSS VSS sg13_lv_nmos w=1u l=1u\n",
 ])
 def test_scaled_capacitors_refuses_garbled_schematics(text):
     with pytest.raises(rowdeck.BenchError):
