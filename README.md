@@ -2,7 +2,7 @@
 
 hasp-strap draws SG13G2 1.2 V memory cells with klayout.db and tiles them into hs_sram16x16, a 16 x 16 bit SRAM with ground straps, replica-bitline self-timing and a 3-bit sense-enable trim. The cells of a row share ground through the knee contact of each pull-down and the Metal1 ground line, so the cell beside a ground strap sees a knee imbalance V_edge = I_cell (2 R_k + N/2 R_g) that an isolated bitcell never shows. Every stability figure is therefore taken on extracted layout with the real ground network.
 
-The library holds the central cells, the strapped array and the drawn replica path, which is the replica cell and its column, the switched trim load and the detector. The rest of the periphery and the word-line paths exist as hand-written schematics in cells/, sized by the read-path study at schematic level (doc/read_path.md), and are not drawn yet.
+The library holds the central cells, the strapped array and the drawn self-timing path: the replica cell and its column, the switched trim load, the detector, the WLEN buffer, the row driver and the bitline padding. The rest of the column periphery (precharge, write driver, sense amplifier and output latch) exists as hand-written schematics in cells/, sized by the read-path study at schematic level (doc/read_path.md), and is not drawn yet.
 
 | Cell | Content |
 |---|---|
@@ -14,6 +14,9 @@ The library holds the central cells, the strapped array and the drawn replica pa
 | hs_replica2x16 | the replica column of 16 hs_replica, 7 of them on the Metal4 replica word line, and one bit column beside it, between two straps |
 | hs_replica_trim | the switched replica bitline load of 1, 2 and 4 units and a fixed load, 5.34 x 9.67 um, with its own ptap1 and N+ well tie |
 | hs_rbl_detect | the replica bitline detector, the SE driver gated by PCHB and the DONE buffer, 5.34 x 10.12 um, with its own ptap1 and N+ well tie |
+| hs_wlen_buffer | the WLEN input inverter and its two output branches, WLI for the replica word line and the row drivers and WLW for the write drivers, 5.34 x 4.95 um, with its own ptap1 and N+ well tie |
+| hs_row_driver | the row decoder NAND3 of PA, PB and WLI and the word-line inverter, 5.56 um wide at the row pitch, which it takes as a parameter, with its own ptap1 and N+ well tie |
+| hs_bl_pad | the gate-capacitor padding of one bitline, about 120 fF, 2.67 x 6.855 um at the column pitch, with its own ptap1 and N+ well tie |
 | hs_sram16x16 | 16 x 16 bits, a strap every 8 columns, a dummy ring and a Metal4 power grid; the periphery comes later under this name |
 
 Signoff runs six benches of ours at every corner of the specification.
@@ -27,7 +30,7 @@ Signoff runs six benches of ours at every corner of the specification.
 | hold | retention voltage of the data-holding sequence on row 0, bisected for All-Low and All-High data |
 | leak | standby current of the whole array with every word line low and the bitlines at VDD |
 
-doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the strap span study, the fault pulldown_to_access_width and the run times. doc/write.md gives the write margin and the N-curves, and doc/retention.md the data-holding sequence, the trajectory diagrams, retention under mismatch and the standby current. doc/read_path.md gives the read path at schematic level, its sizes, the split at five corners against the Split budget, the write and precharge timing with the controller's minimum precharge time, and the drawn replica path against its schematics. doc/design_review.rst keeps the review findings and what covers each.
+doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the strap span study, the fault pulldown_to_access_width and the run times. doc/write.md gives the write margin and the N-curves, and doc/retention.md the data-holding sequence, the trajectory diagrams, retention under mismatch and the standby current. doc/read_path.md gives the read path at schematic level, its sizes, the split at five corners against the Split budget, the write and precharge timing with the controller's minimum precharge time, and the trim sweep and the lead on the drawn read path against its schematics. doc/design_review.rst keeps the review findings and what covers each.
 
 ## Set-up
 
@@ -62,7 +65,7 @@ On a fresh machine:
 | `make study-hold-settle` | the hold bench's settled state against a 2 us hold transient at the slow and fast corners, writing doc/studies/hold_settle.csv |
 | `make study-read-path` | benches/read_path.py on the extracted bit column with the periphery schematics, at every trim code, both WLEN edges and three replica loads, at the corners in READ_PATH_CORNERS (default tt, ss, ff, sf and fs), with k and the padding one step either side of the design at tt, writing doc/studies/read_path.csv and the Split budget's figures in doc/studies/read_path_budget.csv |
 | `make detector-threshold` | the DC switching point of the extracted hs_rbl_detect against its schematic at three corners, failing beyond 10 mV. It is part of `make test`, and DETECTOR_TABLE names its CSV |
-| `make study-read-path-drawn` | benches/read_path.py at tt, codes 0 and 7 and both WLEN edges, once with the schematics and once with the extracted hs_replica2x16, hs_replica_trim and hs_rbl_detect, writing doc/studies/read_path_tt_schematic.csv and doc/studies/read_path_drawn.csv |
+| `make trim` | benches/trim.py on the drawn read path at every trim code, tt, ss and ff and both WLEN edges, each corner judged by split.py, writing doc/studies/trim_drawn.csv and the judged figures in doc/studies/trim_drawn_report.csv. It runs outside CI |
 | `make clean` | removes build/ |
 
 ## Layout
@@ -84,7 +87,7 @@ On a fresh machine:
 | hasp_strap/analysis/ | butterfly (static noise margin), knees (knee nodes by connectivity), drc_report (LU items of signoff's report.json), ncurve (N-curve figures and write trips), divider (the divider line of a trajectory diagram) and split (the step, the monotonicity and the calibration code of a trim sweep) |
 | hasp_strap/studies/ | drivers of the make study targets |
 | cells/ | schematics, hand-written but for hs_span8x2.spice, hs_replica2x16.spice and hs_sram16x16.spice, which netlist.py writes |
-| benches/ | ngspice decks and their scripts; read_path.py runs outside signoff, on a corner given with --corner |
+| benches/ | ngspice decks and their scripts; read_path.py runs outside signoff, on a corner given with --corner, and trim.py runs it over the trim codes |
 | signoff/ | sign-off configuration, the locked limits and the pending list, and span.toml, which the span study runs on the array at other spans |
 
 A run of `CI=true bash .ci/run` on a fresh clone of commit dba2b05, as a new user with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, held to two cores with taskset, took 23 minutes 56 seconds, the set-up of build/venv included. doc/ground.md gives the time of each sign-off group and bench.

@@ -1,6 +1,6 @@
 # Read path
 
-This note covers the read path of hs_sram16x16. The column periphery, the replica bitline with its trim and detector, and the word-line paths were first written as hand-written schematics and sized by the read-path study at five corners. The replica path is now drawn to those schematics, and the last part of this note compares the drawn cells with them. The other cells are drawn in later steps, to the same schematics, so a size that changes later changes here first.
+This note covers the read path of hs_sram16x16. The column periphery, the replica bitline with its trim and detector, and the word-line paths were first written as hand-written schematics and sized by the read-path study at five corners. The replica path, the word-line paths and the bitline padding are now drawn to those schematics, and the last part of this note compares the drawn cells with them. The precharge, write driver, sense amplifier and output latch are drawn in later steps, to the same schematics, so a size that changes later changes here first.
 
 ## How a read works
 
@@ -31,9 +31,9 @@ All devices are sg13_lv_nmos and sg13_lv_pmos at L = 0.13 um unless the table sa
 | hs_replica | the bitcell with QB tied to VDD, so that its own pull-down holds Q low and carries the read current |
 | hs_replica_trim | 1, 2 and 4 units on TRIM0, TRIM1 and TRIM2, each unit a PMOS switch 1.0 in series with an NMOS gate capacitor 1.0 / 1.35, and a fixed NMOS gate capacitor 1.0 / 0.8 on RBL |
 | hs_rbl_detect | detector inverter PMOS 4.0 and NMOS 0.5, NAND2 of DET and PCHB (NMOS 2.0, PMOS 1.0), SE inverter NMOS 5.0 and PMOS 14.0, each in five fingers, DONE buffer of two inverters |
-| hs_wlen_buffer | input inverter 1.0 / 2.0, then two inverters 2.0 / 4.0 in parallel, one driving WLI and one driving WLW for the write drivers |
-| hs_row_driver | NAND3 with NMOS 0.6 and PMOS 0.5, then a word-line inverter 1.0 / 2.0 |
-| hs_bl_pad | four NMOS gate capacitors 1.0 / 2.3 from the bitline to VSS, about 120 fF |
+| hs_wlen_buffer | input inverter 1.0 / 2.0, then two inverters 2.0 / 4.0 in parallel, one driving WLI and one driving WLW for the write drivers, every device in two fingers |
+| hs_row_driver | NAND3 with NMOS 0.6 and PMOS 0.5, then a word-line inverter 1.0 / 2.0 in two and four fingers |
+| hs_bl_pad | one NMOS gate capacitor 4.0 / 2.3 in two fingers from the bitline to VSS, about 120 fF |
 
 Three choices differ from the plain reading of the plan, and each has a reason.
 
@@ -309,9 +309,9 @@ tests/test_read_path.py sets the split at code 0 beside the hand formula at the 
 
 The same file sets precharge_ps at ss beside a second simulation: one hs_precharge on two lumped bitlines, each an hs_bl_pad and a linear capacitor for the rest of the 136.8 fF of C_bl, from BL at VDD and BLB at 0 V. The lumped pair takes 1073 ps against the bench's 988 ps at code 0 and a 20 ps edge, 9% slower. It leaves out the wire and the cells, and starts BLB at 0 V. The test passes within 25%, so it fails on a precharge time off by a factor of two either way. The pad stays a MOS gate in the lumped pair because its capacitance drops below threshold. A linear capacitor of the whole C_bl took 1327 ps, a third more than the bench.
 
-## Drawn replica path
+## Drawn read path
 
-The replica cell, its column, the trim load and the detector are drawn to the schematics above. signoff's drc (every rule, LU.a and LU.b included), lvs and pex pass on each of them, except that the lone hs_replica keeps LU.a and LU.b open, like hs_bitcell, because it has no taps of its own.
+The replica cell, its column, the trim load, the detector, the WLEN buffer, the row driver and the bitline padding are drawn to the schematics above. signoff's drc (every rule, LU.a and LU.b included), lvs and pex pass on each of them, except that the lone hs_replica keeps LU.a and LU.b open, like hs_bitcell, because it has no taps of its own. Every periphery cell carries its own ptap1 and N+ well tie.
 
 | Cell | Size in um | Layout |
 |---|---|---|
@@ -319,8 +319,15 @@ The replica cell, its column, the trim load and the detector are drawn to the sc
 | hs_replica2x16 | 8.78 x 44.32 | a strap, the replica column, one bit column and a strap, in 16 mirrored rows. Rows 0, 2, 5, 8, 10, 12 and 15 go up through Via3 to a Metal4 replica word line, 0.3 um wide, over the replica column. The other nine rows have their word-line contact tied down to their ground line in Metal1, as in hs_dummy |
 | hs_replica_trim | 5.34 x 9.67 | the seven switched capacitors in two stacks at the outer edges and the fixed load at the top of the shorter right stack, the switches in one NWell column between the stacks with RBL as one Metal2 line over their drains, and the three inverters at the top, with a ptap1 and an N+ well tie |
 | hs_rbl_detect | 5.34 x 10.12 | the detector, the DONE buffer and the NAND2 in one row of columns whose NMOS and PMOS share a straight gate, with the SE inverter's NMOS below that row and its PMOS above it, with a ptap1 and an N+ well tie |
+| hs_wlen_buffer | 5.34 x 4.95 | the input inverter in the middle, the WLI branch on its left and the WLW branch as its mirror image on the right, NMOS in the bottom row and PMOS in the top row. WLEN is contacted on both sides of the input gates, so each branch sees the same pad beside it |
+| hs_row_driver | 5.56 x 2.77 | the ties on the left, the NAND3 with its gates in the order WLI, PB, PA from the left, so that WLB sits beside the inverter, then the word-line inverter. NMOS sit on the VSS line at the bottom and PMOS under the VDD line at the top, and the NWell reaches the top edge |
+| hs_bl_pad | 2.67 x 6.855 | the kit's nmos PCell turned by 90 degrees, so that the gate length runs along the bitline, two fingers of 2.0 / 2.3 um with a poly strap beside the Activ to the gate contact above it. The ties sit above the capacitor, the N+ well tie in a short NWell at the top left |
 
 The replica column is mirrored, as the first column after a strap is in the tile, so in hs_replica2x16 it meets a strap on one side and an unmirrored bitcell on the other. In the tile it will sit between the last strap and the right dummy column, which is the same pair of neighbours. The active rows are the ones that the bench uses, because both take them from hasp_strap/tile.py. The two supply cells are as wide as two bitcell columns, so that they fit under the replica column and the right dummy column.
+
+The row drivers stand in a column to the left of the array, one a row, mirrored as the rows are, so two drivers share each supply line as two rows of cells do. The driver takes the row pitch and the height of the word line as parameters and fits any pitch from 2.73 um up. Its lines are those of the bitcell, 0.16 um of Metal1 at each edge, and its Metal3 word line meets the array's at the same height. WLI runs over the whole driver on Metal2, so the drivers of the column join it by abutment. A stack of three drivers as rows 0, 1 and 2, and one driver at a pitch of 3.20 um, pass drc in scratch runs that were not kept.
+
+hs_bl_pad is one column pitch wide. Its BL is a Metal2 line over the whole cell at the bitcell's bitline x, and the other bitline's track stays free of Metal2, so the column slice stacks one pad on BL and one mirrored pad on BLB. Three pads side by side, the middle one mirrored, pass drc in a scratch run that was not kept.
 
 | Cell | Pin | Layer | Where |
 |---|---|---|---|
@@ -333,9 +340,16 @@ The replica column is mirrored, as the first column after a strap is in the tile
 | hs_rbl_detect | RBL | Metal2 | top edge, 0.45 um from the left |
 | hs_rbl_detect | PCHB, DONE | Metal2 | pads inside the cell, to be reached from above |
 | hs_rbl_detect | SE | Metal2 | the SE trunk at the right edge |
-| hs_replica_trim, hs_rbl_detect | VSS, VDD | Metal1 | rails along the bottom and top edges |
+| hs_wlen_buffer | WLEN | Metal2 | from the bottom edge up the middle |
+| hs_wlen_buffer | WLI, WLW | Metal2 | top edge, over the left and right branch drains |
+| hs_row_driver | PA, PB | Metal1 | stubs at the left edge |
+| hs_row_driver | WLI | Metal2 | a line over the whole height, 0.49 um from the left edge |
+| hs_row_driver | WL | Metal3 | right edge, 0.30 um tall at the bitcell's word-line height |
+| hs_row_driver | VSS, VDD | Metal1 | lines along the bottom and top edges, 0.16 um tall |
+| hs_bl_pad | BL | Metal2 | a line over the whole height at the bitcell's bitline x |
+| hs_replica_trim, hs_rbl_detect, hs_wlen_buffer, hs_bl_pad | VSS, VDD | Metal1 | rails along the bottom and top edges |
 
-The SE inverter is drawn as five fingers of NMOS and five of PMOS, and its schematic says ng=5 for both. That made SE faster and the split smaller, and the fixed load in hs_replica_trim was added to bring the split back (The fixed replica load, above).
+The SE inverter is drawn as five fingers of NMOS and five of PMOS, and its schematic says ng=5 for both. That made SE faster and the split smaller, and the fixed load in hs_replica_trim was added to bring the split back (The fixed replica load, above). The schematics of the WLEN buffer, the row driver and the padding also say the drawn fingers, and the padding's schematic is now one two-finger capacitor of 4.0 um rather than four of 1.0 um. The study tables above were made before those three changes. The trim sweep below runs the schematics as they are now, so it shows what the changes moved.
 
 ### Detector threshold
 
@@ -364,4 +378,4 @@ The drawn path moves the split by +0.5 mV at code 0 and by -1.7 mV at code 7. Th
 
 ## What this note does not cover
 
-Only the replica path is drawn, and it is compared with the schematics at tt alone, at codes 0 and 7. In the study the replica word line has no wire and the replica cells see an ideal VSS. The drawn run has the replica column's own word line and ground network, but not the wire from hs_wlen_buffer to the column, nor the tile's ground grid around it. SE has no wire to the sixteen sense amplifiers in either run. sf and fs run only at 1.20 V and 25 C, and the crossings (ss at -55 C, ff at 1.08 V and 125 C, sf and fs at 1.08 V and 125 C, and passives against transistors) are left to the crossings study. The write is judged on one cell at one data value, a 1 into a 0. The bench's controller is a model with the shortest delays hs_ctrl could give, not hs_ctrl itself.
+The precharge, write driver, sense amplifier and output latch are still schematics in the drawn run, and the drawn path runs only at the design's own load, so the halved-load targets are judged on the schematics alone. In the study the replica word line has no wire and the replica cells see an ideal VSS. The drawn run has the replica column's own word line and ground network, but no wire from hs_wlen_buffer to the replica column and the row drivers, no predecode wires to the row drivers, and not the tile's ground grid around the replica column. SE has no wire to the sixteen sense amplifiers in either run, and the row drivers are not yet placed beside the array, so no run has the gap between them and the array's dummy column. sf and fs run only at 1.20 V and 25 C, and the crossings (ss at -55 C, ff at 1.08 V and 125 C, sf and fs at 1.08 V and 125 C, and passives against transistors) are left to the crossings study. The write is judged on one cell at one data value, a 1 into a 0. The bench's controller is a model with the shortest delays hs_ctrl could give, not hs_ctrl itself.
