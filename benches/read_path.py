@@ -24,14 +24,17 @@ def main(argv=None):
     parser.add_argument("--no-write", dest="write", action="store_false",
                         help="leave out the write after the two reads")
     parser.add_argument("--drawn", help="folder of the extracted " + ", ".join(readpath.DRAWN)
-                        + ", which replace the replica column, trim and detector")
+                        + ", which replace their schematics")
+    parser.add_argument("--drawn-cells", default=",".join(readpath.DRAWN),
+                        help="the cells of --drawn that replace their schematics")
     args = parser.parse_args(argv)
     variant = readpath.Variant(args.code, args.load, args.active, args.pad_scale)
     try:
         header, cells, folder = rowdeck.environment(args)
         vdd = readpath.header_supply(header)
         extracted = column.parse(Path(cells).read_text())
-        includes, names = readpath.load_netlists(extracted, variant, folder, args.drawn)
+        includes, names = readpath.load_netlists(extracted, variant, folder, args.drawn,
+                                                  tuple(args.drawn_cells.split(",")))
         text = readpath.deck(header, includes, names, vdd, variant, args.wlen_edge, args.data,
                              args.write)
         output = rowdeck.run(text, folder, "read_path")

@@ -156,14 +156,15 @@ def drawn_replica_column(text, name="hs_replica_column"):
                       "Xdrawn " + " ".join(nodes) + " hs_replica2x16", f".ends {name}"]) + "\n"
 
 
-def load_netlists(extracted, variant, folder, drawn=None):
+def load_netlists(extracted, variant, folder, drawn=None, drawn_cells=DRAWN):
     """Write the column slice, the replica column and any scaled schematics; returns the includes.
 
     The halved load takes half of every load on the replica bitline: 8 replica cells on the wire
     at half its R and C, half the padding and half of each trim unit. The column's halved load
     takes the first two only. With drawn, a folder of extracted netlists, the drawn replica
     column, trim, detector, word-line paths and padding replace their schematics, at the
-    design's own load."""
+    design's own load. drawn_cells names the ones that do, so that a run can tell what each
+    drawn cell moves."""
     variant.check()
     folder = Path(folder)
     slice_text, _ = column.slice_column(extracted, COLUMN, ROWS)
@@ -171,10 +172,14 @@ def load_netlists(extracted, variant, folder, drawn=None):
     if drawn:
         if variant.load != "normal" or variant.active != REPLICA_ACTIVE or variant.pad_scale != 1:
             raise rowdeck.BenchError("the drawn replica path runs only at the design's own load")
-        paths = {name: Path(drawn).resolve() / f"{name}.spice" for name in DRAWN}
+        unknown = sorted(set(drawn_cells) - set(DRAWN))
+        if unknown or not drawn_cells:
+            raise rowdeck.BenchError(f"no drawn cell named {', '.join(unknown) or 'at all'}")
+        paths = {name: Path(drawn).resolve() / f"{name}.spice" for name in drawn_cells}
         for path in paths.values():
             if not path.is_file():
                 raise rowdeck.BenchError(f"{path}: no such file")
+    if "hs_replica2x16" in paths:
         replica = drawn_replica_column(paths["hs_replica2x16"].read_text())
     elif variant.load == "normal":
         replica = column.replica_column(extracted, COLUMN, variant.active)
@@ -182,7 +187,7 @@ def load_netlists(extracted, variant, folder, drawn=None):
         replica = column.replica_column(extracted, COLUMN, variant.active, cells=8, scale=0.5)
     (folder / "column.spice").write_text(slice_text + replica)
     includes = [f".include {paths.get(name) or schematic(name)}" for name in PERIPHERY]
-    if drawn:
+    if "hs_replica2x16" in paths:
         includes.append(f".include {paths['hs_replica2x16']}")
     half = 0.5 if variant.load == "halved" else 1.0
     roles = {"bitline_pad": ("hs_bl_pad", variant.pad_scale),

@@ -153,6 +153,24 @@ def test_drawn_path_replaces_the_schematics(tmp_path, monkeypatch):
     assert "Xdrawn " in (tmp_path / "column.spice").read_text()
 
 
+def test_drawn_cells_replace_only_their_own_schematics(tmp_path):
+    (tmp_path / "hs_row_driver.spice").write_text(".subckt hs_row_driver\n")
+    includes, _ = readpath.load_netlists(extracted(), readpath.Variant(), tmp_path, drawn=tmp_path,
+                                         drawn_cells=("hs_row_driver",))
+    assert f".include {tmp_path / 'hs_row_driver.spice'}" in includes
+    assert any(line.endswith("cells/hs_wlen_buffer.spice") for line in includes)
+    assert not any(line.endswith("cells/hs_row_driver.spice") for line in includes)
+    assert "Xdrawn " not in (tmp_path / "column.spice").read_text()
+
+
+@pytest.mark.parametrize("cells, message", [(("hs_row_drivers",), "hs_row_drivers"),
+                                            ((), "at all")])
+def test_drawn_cells_must_be_drawn_cells(tmp_path, cells, message):
+    with pytest.raises(rowdeck.BenchError, match=message):
+        readpath.load_netlists(extracted(), readpath.Variant(), tmp_path, drawn=tmp_path,
+                               drawn_cells=cells)
+
+
 def test_spread_keeps_both_ends():
     assert column.spread(16, 7) == [0, 2, 5, 8, 10, 12, 15]
     assert column.spread(16, 1) == [0]

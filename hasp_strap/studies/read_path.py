@@ -244,8 +244,8 @@ def main(argv=None):
     parser.add_argument("--loads", default=",".join(readpath.LOADS))
     parser.add_argument("--levers", action="store_true",
                         help="also run k and the padding one step either side of the design")
-    parser.add_argument("--drawn", help="folder of the extracted replica column, trim and "
-                        "detector, which replace their schematics")
+    parser.add_argument("--drawn", help="folder of the extracted " + ", ".join(readpath.DRAWN)
+                        + ", which replace their schematics")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     args = parser.parse_args(argv)
     command = "python3 -m hasp_strap.studies.read_path " + " ".join(
