@@ -302,7 +302,10 @@ names the bench and the document that cover the case.
      - Partly built: ``make study-read-path`` runs at WLEN edges of 20 ps
        and 100 ps and prints lead_ps, wl_to_se_ps and split_mv at each, at
        all five corners. The edge moves no split by more than 0.02 mV
-       (doc/read_path.md). Not built yet: the sense bench on the extracted
+       (doc/read_path.md). ``make trim`` runs the same bench at both edges
+       at tt, ss and ff on the drawn WLEN buffer, row drivers, replica path
+       and padding, and doc/read_path.md gives the lead after extraction
+       beside the schematic figure. Not built yet: the sense bench on the extracted
        tile at both edges, and Liberty with WLEN's maximum transition of
        100 ps (the views part).
    * - R12

@@ -87,7 +87,7 @@ On a fresh machine:
 | hasp_strap/analysis/ | butterfly (static noise margin), knees (knee nodes by connectivity), drc_report (LU items of signoff's report.json), ncurve (N-curve figures and write trips), divider (the divider line of a trajectory diagram) and split (the step, the monotonicity and the calibration code of a trim sweep) |
 | hasp_strap/studies/ | drivers of the make study targets |
 | cells/ | schematics, hand-written but for hs_span8x2.spice, hs_replica2x16.spice and hs_sram16x16.spice, which netlist.py writes |
-| benches/ | ngspice decks and their scripts; read_path.py runs outside signoff, on a corner given with --corner, and trim.py runs it over the trim codes |
+| benches/ | ngspice decks and their scripts. read_path.py runs outside signoff, on a corner given with --corner, with --drawn-cells naming which extracted cells replace their schematics, and trim.py runs it over the trim codes |
 | signoff/ | sign-off configuration, the locked limits and the pending list, and span.toml, which the span study runs on the array at other spans |
 
 A run of `CI=true bash .ci/run` on a fresh clone of commit dba2b05, as a new user with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, held to two cores with taskset, took 23 minutes 56 seconds, the set-up of build/venv included. doc/ground.md gives the time of each sign-off group and bench.
