@@ -39,14 +39,15 @@ names the bench and the document that cover the case.
      - Partly built: ``make study-read-path`` runs the schematic read path
        on an extracted bit column at codes 0 to 7, at tt, ss, ff, sf and fs
        and WLEN edges of 20 ps and 100 ps, and prints split_mv. With 120 fF
-       of padding, k = 7, a lead of 114 to 274 ps and a fixed replica load
-       of 1.0 x 0.8 um, code 0 gives 89.0 to 105.5 mV and code 7 145.6 to
-       175.6 mV (doc/read_path.md). The fixed load was added when the SE
-       inverter, drawn in five fingers, had taken code 0 at ss to 83.0 mV.
-       With the drawn replica column, trim and detector at tt the split
-       moves by +0.5 mV at code 0 and -1.7 mV at code 7. Not built yet: the
-       trim sweep on the whole drawn read path and the sense bench on the
-       extracted tile.
+       of padding, k = 7, a lead of 108 to 258 ps and a fixed replica load
+       of 1.0 x 0.30 um, code 0 gives 89.1 to 105.4 mV and code 7 146.1 to
+       176.1 mV (doc/read_path.md). The fixed load was added when the SE
+       inverter, drawn in five fingers, had taken code 0 at ss to 83.0 mV,
+       and shortened from 0.8 um when the word-line paths were drawn.
+       ``make trim`` runs every code at tt, ss and ff on the drawn replica
+       path, WLEN buffer, row drivers and padding, and every target it
+       judges holds, with code 0 at 89.4 to 105.7 mV and code 7 at 144.0 to
+       173.6 mV. Not built yet: the sense bench on the extracted tile.
    * - R2
      - Halving the replica load shortens only the tracked part of the
        split, so from a calibrated 130 mV the split falls only to 84 to
@@ -59,8 +60,8 @@ names the bench and the document that cover the case.
        is weakened.
      - Partly built: the read-path study prints the split with every load
        on the replica bitline halved at every code, corner and WLEN edge.
-       At the code that hasp_strap/analysis/split.py picks it is 56.2 to
-       60.6 mV, and the untracked part is at most 18.7 mV
+       At the code that hasp_strap/analysis/split.py picks it is 57.8 to
+       62.3 mV, and the untracked part is at most 22.4 mV
        (doc/read_path.md). Not built yet: the [[fault]] run of
        replica_load_halved with the committed codes at three corners.
    * - R3
@@ -100,7 +101,7 @@ names the bench and the document that cover the case.
        10% of the replica load moves the split by about 8 mV). Calibration
        fails and says so when no code fits.
      - Partly built: the read-path study runs every code and gives steps
-       of 7.7 to 10.3 mV, each upwards, at tt, ss, ff, sf and fs from
+       of 7.7 to 10.5 mV, each upwards, at tt, ss, ff, sf and fs from
        switched replica load (doc/read_path.md). hasp_strap/analysis/split.py
        judges the step and the monotonicity and picks the calibration code,
        and its tests include no fitting code and codes that straddle the
@@ -284,8 +285,8 @@ names the bench and the document that cover the case.
      - Partly built: ``make study-read-path`` prints the split with every
        load on the replica bitline halved and with only the replica
        column's own load halved, at every trim code, at tt, ss, ff, sf and
-       fs. Halving only the column's own load moves the split by 4.2 to
-       4.9 mV (doc/read_path.md). Not built yet: the [[fault]] entry
+       fs. Halving only the column's own load moves the split by 4.3 to
+       5.0 mV (doc/read_path.md). Not built yet: the [[fault]] entry
        replica_load_halved with the committed trim codes at three corners,
        which comes with the replica column and calibration.
    * - R11
@@ -304,10 +305,12 @@ names the bench and the document that cover the case.
        all five corners. The edge moves no split by more than 0.02 mV
        (doc/read_path.md). ``make trim`` runs the same bench at both edges
        at tt, ss and ff on the drawn WLEN buffer, row drivers, replica path
-       and padding, and doc/read_path.md gives the lead after extraction
-       beside the schematic figure. Not built yet: the sense bench on the extracted
-       tile at both edges, and Liberty with WLEN's maximum transition of
-       100 ps (the views part).
+       and padding. There the lead grows by 2.4 to 13.6 ps, most at ss,
+       from the replica column's Metal4 word line and the row drivers'
+       wiring on WLI, and the edge still moves no split by more than
+       0.02 mV. Not built yet: the sense bench on the extracted tile at
+       both edges, and Liberty with WLEN's maximum transition of 100 ps
+       (the views part).
    * - R12
      - A pattern bench that writes three rows and then reads them expects
        at each read what DOUT already holds. A read that never loads DOUT,
