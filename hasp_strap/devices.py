@@ -76,6 +76,7 @@ def gate(x, index=0):
     left = x + 0.34 + FINGER_PITCH * index
     return left, left + 0.13
 
+
 def mosfet(layout, kind, width, length, fingers=1):
     model = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}[kind]
     return pcell(layout, kind, model=model, w=f"{width:.3f}u", l=f"{length:.3f}u",

@@ -146,8 +146,8 @@ def nand_output(layout, cell):
     devices.box(layout, cell, "GatPoly", pad_left, bar_top - tech.POLY_WIDTH, pad_left + PAD,
                 pad_y + PAD / 2)
     devices.box(layout, cell, "Cont", pad_left + 0.07, pad_y - 0.08, pad_left + 0.23, pad_y + 0.08)
-    devices.box(layout, cell, "Metal1", pad_left + 0.07, pad_y - 0.13, devices.contact_column(NAND_X, 0)[1],
-                STRIP_N_TOP - GATE_N)
+    devices.box(layout, cell, "Metal1", pad_left + 0.07, pad_y - 0.13,
+                devices.contact_column(NAND_X, 0)[1], STRIP_N_TOP - GATE_N)
 
     # driver PMOS gate bar, contacted past the last finger
     bar_bottom = DRIVER_P_Y - tech.POLY_TO_ACTIV - tech.POLY_WIDTH
@@ -213,7 +213,8 @@ def supply(layout, cell):
     strap = STRIP_P_Y + GATE_P + tech.M1_SPACE
     left, right = devices.contact_column(NAND_X, 2)
     devices.box(layout, cell, "Metal1", left, STRIP_P_Y + GATE_P, right, strap + RAIL)
-    devices.box(layout, cell, "Metal1", devices.contact_column(NAND_X, 0)[0], strap, right, strap + RAIL)
+    devices.box(layout, cell, "Metal1", devices.contact_column(NAND_X, 0)[0], strap, right,
+                strap + RAIL)
 
     # detector PMOS source and the NWell tie above it
     left, right = devices.contact_column(DETECTOR_X, 0)

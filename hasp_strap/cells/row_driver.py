@@ -30,7 +30,8 @@ WORD_LINE_STUB = 0.75           # Metal2 of the word-line via stack, long enough
 TIE_X = tech.NWELL_OVER_NTIE
 NAND_X = TIE_X + TIE + tech.ACTIV_SPACE
 INVERTER_X = NAND_X + 3 * devices.FINGER_PITCH + HEAD + tech.ACTIV_SPACE
-WIDTH = round(INVERTER_X + INVERTER_P_FINGERS * devices.FINGER_PITCH + HEAD + tech.NWELL_OVER_PACTIV, 3)
+WIDTH = round(INVERTER_X + INVERTER_P_FINGERS * devices.FINGER_PITCH + HEAD
+              + tech.NWELL_OVER_PACTIV, 3)
 WLI_X = NAND_X - 0.28              # WLI contact, its Metal1 pad clear of the NAND's VSS column
 WLI_PAD = (WLI_X - 0.21, WLI_X + 0.17)  # Metal1 under the WLI via, wide enough for M1.d
 
@@ -242,7 +243,8 @@ def wells(layout, cell, g):
     devices.box(layout, cell, "NWell", 0, PMOS_Y - tech.NWELL_OVER_PACTIV, WIDTH, g.pitch)
 
     # One pSD over both PMOS rows up to the edge, to avoid a pSD.b gap to the next row's
-    right = INVERTER_X + INVERTER_P_FINGERS * devices.FINGER_PITCH + HEAD + tech.PSD_OVER_PACTIV_NWELL
+    right = (INVERTER_X + INVERTER_P_FINGERS * devices.FINGER_PITCH + HEAD
+             + tech.PSD_OVER_PACTIV_NWELL)
     devices.box(layout, cell, "pSD", NAND_X - tech.PSD_OVER_PACTIV_NWELL, PMOS_Y - PSD_OVERHANG,
                 right, g.pitch)
 

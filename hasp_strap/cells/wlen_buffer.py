@@ -61,7 +61,8 @@ def poly_contact(layout, cell, left, y):
 def gate_bar(layout, cell, x, y):
     """Join both fingers of the device at x on poly, centred on y."""
     half = tech.POLY_WIDTH / 2
-    devices.box(layout, cell, "GatPoly", devices.gate(x, 0)[0], y - half, devices.gate(x, FINGERS - 1)[1], y + half)
+    devices.box(layout, cell, "GatPoly", devices.gate(x, 0)[0], y - half,
+                devices.gate(x, FINGERS - 1)[1], y + half)
 
 
 def gates(layout, cell):
@@ -137,8 +138,8 @@ def ground(layout, cell):
     tie_length = 0.30
     plate_top = RAIL + tie_length
     devices.place(cell, devices.ptap(layout, TIE_WIDTH, tie_length), (WIDTH - TIE_WIDTH) / 2, RAIL)
-    devices.box(layout, cell, "Metal1", devices.contact_column(INPUT_X, 0)[0], 0, devices.contact_column(INPUT_X, FINGERS)[1],
-                plate_top)
+    devices.box(layout, cell, "Metal1", devices.contact_column(INPUT_X, 0)[0], 0,
+                devices.contact_column(INPUT_X, FINGERS)[1], plate_top)
     input_bottom = NMOS_TOP - INPUT_N / FINGERS
     for index in (0, FINGERS):
         left, right = devices.contact_column(INPUT_X, index)
