@@ -303,7 +303,7 @@ Figures are splits in mV. A stronger detector NMOS moves the DC threshold by 9 m
 
 We first chose the fixed load of 1.0 / 0.8 um, because there code 0 at ss and at ff sat about equally far inside their window. It is drawn in hs_replica_trim, beside the switched units, with its gate on RBL.
 
-The load was shortened when the word-line paths were drawn. Setting the schematics of the WLEN buffer, the row driver and the padding to their drawn fingers shortened the lead at tt from 170.1 to 160.5 ps, and code 0 rose by about 4 mV at tt, ss and ff. The first run of `make trim`, on a clone of commit 7bd37f2 with the load still at 0.8 um, gave 109.8 mV at ff code 0 on the schematics and 110.2 mV on the drawn path, at and just above the 110 mV limit. That run's tables were not kept. A run of the bench with a gate of 1.0 / 0.26 um, on a working copy and not kept, gave 88.8 mV at ss and 105.1 mV at ff for code 0, and 145.8 mV at ss for code 7. A gate of 0.30 um is the shortest whose pad holds a contact in the trim layout, so the fixed load is now 1.0 / 0.30 um. An AC run of the lone device at tt, not kept, gives it 4.2 fF against 10.5 fF at 0.8 um. The study tables of this note were made again with it.
+The load was shortened when the word-line paths were drawn. Setting the schematics of the WLEN buffer, the row driver and the padding to their drawn fingers shortened the lead at tt from 170.1 to 160.5 ps, and code 0 rose by about 4 mV at tt, ss and ff. The first run of `make trim`, on a clone of commit 7bd37f2 with the load still at 0.8 um, gave 109.8 mV at ff code 0 on the schematics and 110.2 mV on the drawn path, at and just above the 110 mV limit. That run's tables were not kept. A run of the bench with a gate of 1.0 / 0.26 um, on a working copy and not kept, gave 88.8 mV at ss and 105.1 mV at ff for code 0, and 145.8 mV at ss for code 7. A gate of 0.30 um is the shortest whose pad holds a contact in the trim layout, so the fixed load is now 1.0 / 0.30 um. An AC run at 1 MHz of the lone device at tt with its gate at VDD, on a working copy of commit e35ddf5 and not kept, gives it 4.2 fF against 10.5 fF at 0.8 um. The study tables of this note were made again with it.
 
 ## Hand checks
 
@@ -421,7 +421,7 @@ The tables below give the split in mV code by code, with the WLEN edge of 20 ps 
 | 6 | 165.7 / 165.7 | 163.6 / 163.6 | -2.1 | 278.5 / 274.4 | 300 / 297 |
 | 7 | 176.1 / 176.1 | 173.6 / 173.6 | -2.5 | 298.7 / 293.9 | 317 / 314 |
 
-The drawn path moves code 0 up by 0.3 to 0.4 mV and code 7 down by 2.1 to 2.5 mV, so the trim range is 2.4 to 2.8 mV narrower at each corner. At code 0 the drawn RBL carries the same capacitance as the study's, because the drawn replica column is 1.5 fF lighter and the drawn pad 1.6 fF heavier. From there the drawn trim adds less, 4.2 fF less at code 7 at tt, because each pair of switches shares one drain. The WLEN edge moves no drawn split by more than 0.02 mV, as on the schematics.
+The drawn path moves code 0 up by 0.3 to 0.4 mV and code 7 down by 2.1 to 2.5 mV, so the trim range is 2.4 to 2.8 mV narrower at each corner. At code 0 the drawn RBL carries the same capacitance as the study's, because the drawn replica column is 1.5 fF lighter and the drawn pad 1.6 fF heavier. An AC run at 1 MHz of the lone hs_bl_pad at tt with BL at VDD, on a working copy of commit e35ddf5 and not kept, gives 117.2 fF for the schematic and 118.8 fF for the extracted cell, the same 1.6 fF. From there the drawn trim adds less, 4.2 fF less at code 7 at tt, because each pair of switches shares one drain. The WLEN edge moves no drawn split by more than 0.02 mV, as on the schematics.
 
 The write margin is 12 to 47 ps larger on the drawn path. The written cell flips about 2 ps sooner than on the schematics, and the pulse is longer, because it ends 100 ps after DONE and so grows with the time from WLEN to DONE, which is longer on the drawn cells. The extracted detector makes the time from DET to SE 1.8 to 2.4 ps shorter.
 
