@@ -85,6 +85,7 @@ On a fresh machine:
 | hasp_strap/detector.py | the detector's DC switching point, drawn against schematic |
 | hasp_strap/hold.py | the data-holding sequence and its bisection, behind hold and the retention studies |
 | hasp_strap/analysis/ | butterfly (static noise margin), knees (knee nodes by connectivity), drc_report (LU items of signoff's report.json), ncurve (N-curve figures and write trips), divider (the divider line of a trajectory diagram) and split (the step, the monotonicity and the calibration code of a trim sweep) |
+| hasp_strap/checks/ | guard_ring, which asks for one closed ring of ptap on VSS around every NMOS gate of a matched pair, a rule that LVS cannot see and no rule deck of the kit holds. `python3 -m hasp_strap.checks.guard_ring GDS [--cell NAME] [--pair SL,SLB] [--ground VSS]` exits 0 on a closed ring, 1 on a finding and 2 when the file or the pair cannot be read. tests/cases/guard_ring_cases.py draws its planted cases |
 | hasp_strap/studies/ | drivers of the make study targets |
 | cells/ | schematics, hand-written but for hs_span8x2.spice, hs_replica2x16.spice and hs_sram16x16.spice, which netlist.py writes |
 | benches/ | ngspice decks and their scripts. read_path.py runs outside signoff, on a corner given with --corner, with --drawn-cells naming which extracted cells replace their schematics, and trim.py runs it over the trim codes |
