@@ -9,7 +9,8 @@ import klayout.db as db  # noqa: E402
 
 from hasp_strap import tech, tile  # noqa: E402
 from hasp_strap.cells import (  # noqa: E402
-    bitcell, detector, pad, replica, row_driver, span, strap, trim, wlen_buffer)
+    bitcell, detector, guard_ring, pad, replica, row_driver, sense_amp, span, strap, trim,
+    wlen_buffer)
 
 
 def new_layout():
@@ -31,6 +32,8 @@ def library(span_columns=8):
         ("hs_wlen_buffer", lambda layout: wlen_buffer.draw(layout)),
         ("hs_row_driver", lambda layout: row_driver.draw(layout)),
         ("hs_bl_pad", lambda layout: pad.draw(layout)),
+        ("hs_sense_amp", lambda layout: sense_amp.draw(layout)),
+        ("hs_guard_ring", lambda layout: guard_ring.draw(layout, sense_amp.ring_box(), sense_amp.WIDTH)),
         ("hs_span8x2", lambda layout: span.draw(layout, "hs_span8x2", span=8, rows=2)),
         ("hs_replica2x16", lambda layout: tile.draw_replica(layout)),
         ("hs_sram16x16", lambda layout: tile.draw(layout, "hs_sram16x16", span=span_columns)),
