@@ -15,14 +15,15 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-CELLS := hs_bitcell hs_dummy hs_replica hs_replica_trim hs_rbl_detect hs_wlen_buffer hs_row_driver hs_bl_pad hs_strap hs_span8x2 hs_replica2x16 hs_sram16x16
+CELLS := hs_bitcell hs_dummy hs_replica hs_replica_trim hs_rbl_detect hs_wlen_buffer hs_row_driver hs_bl_pad \
+	hs_sense_amp hs_guard_ring hs_strap hs_span8x2 hs_replica2x16 hs_sram16x16
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard hasp_strap/*.py hasp_strap/cells/*.py)
 
 .PHONY: all python gds netlists test pytest signoff study-sizing study-ground study-snm-positions \
 	study-runtime study-pulldown-width study-span study-write-positions study-leak study-hold \
 	study-hand study-trajectory study-retention-mismatch study-hold-settle study-read-path \
-	detector-threshold trim clean
+	detector-threshold guard-ring trim clean
 
 all: python gds netlists
 
@@ -45,7 +46,7 @@ netlists: $(NETLISTS)
 $(NETLISTS) &: $(SOURCES) $(VENV)/ready
 	$(PYTHON) -m hasp_strap.netlist build/netlist
 
-test: all pytest detector-threshold signoff
+test: all pytest detector-threshold guard-ring signoff
 
 pytest: all
 	$(PYTHON) -m pytest -q tests
@@ -122,6 +123,12 @@ detector-threshold: build/extracted/hs_rbl_detect.spice python
 	mkdir -p build/detector
 	$(PYTHON) -m hasp_strap.detector --schematic cells/hs_rbl_detect.spice \
 		--extracted build/extracted/hs_rbl_detect.spice --out build/detector --table $(DETECTOR_TABLE)
+
+# Guard ring of every cell that holds a matched pair
+RINGED := hs_sense_amp
+
+guard-ring: $(RINGED:%=build/gds/%.gds) python
+	for cell in $(RINGED); do $(PYTHON) -m hasp_strap.checks.guard_ring build/gds/$$cell.gds || exit 1; done
 
 # Trim sweep at tt, ss and ff on the drawn read path; make study-read-path gives the schematics
 TRIM_CORNERS ?= tt,ss,ff

@@ -1,11 +1,4 @@
-"""Closed ring of substrate tap on ground around the NMOS of a matched pair.
-
-LVS cannot see the ring, because a tap is only a wire to the substrate. We judge closure on
-ptap under Metal1, merged, and ask for one hole of one ring polygon that holds every NMOS gate
-of the pair without touching it. When there is none, the ring is closed in steps of 1 nm
-(sized out and back by half the step) until such a hole appears, and that closing distance is
-the width of the largest gap.
-"""
+"""Closed ring of substrate tap on ground around the NMOS of a matched pair."""
 
 from __future__ import annotations
 
@@ -182,7 +175,11 @@ def _enclosing(region: db.Region, devices: db.Region, carve: db.Region | None):
 
 
 def _largest_gap(layout, ring: db.Region, devices: db.Region):
-    """(closing distance, gap polygon, enclosing polygon) at twice the size, or None."""
+    """(closing distance, gap polygon, enclosing polygon) at twice the size, or None.
+
+    The ring is closed by sizing it out and back by half a distance, and the smallest distance
+    at which a hole holds every device is the width of the largest gap.
+    """
     ring2 = ring.transformed(MAGNIFY)
     devices2 = devices.transformed(MAGNIFY)
     carve = db.Region(devices2.bbox())

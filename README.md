@@ -2,7 +2,7 @@
 
 hasp-strap draws SG13G2 1.2 V memory cells with klayout.db and tiles them into hs_sram16x16, a 16 x 16 bit SRAM with ground straps, replica-bitline self-timing and a 3-bit sense-enable trim. The cells of a row share ground through the knee contact of each pull-down and the Metal1 ground line, so the cell beside a ground strap sees a knee imbalance V_edge = I_cell (2 R_k + N/2 R_g) that an isolated bitcell never shows. Every stability figure is therefore taken on extracted layout with the real ground network.
 
-The library holds the central cells, the strapped array and the drawn self-timing path: the replica cell and its column, the switched trim load, the detector, the WLEN buffer, the row driver and the bitline padding. The rest of the column periphery (precharge, write driver, sense amplifier and output latch) exists as hand-written schematics in cells/, sized by the read-path study at schematic level (doc/read_path.md), and is not drawn yet.
+The library holds the central cells, the strapped array, the drawn self-timing path (the replica cell and its column, the switched trim load, the detector, the WLEN buffer, the row driver and the bitline padding) and the latch sense amplifier in its guard ring. The rest of the column periphery (precharge, write driver and output latch) exists as hand-written schematics in cells/, sized by the read-path study at schematic level (doc/read_path.md), and is not drawn yet.
 
 | Cell | Content |
 |---|---|
@@ -17,6 +17,8 @@ The library holds the central cells, the strapped array and the drawn self-timin
 | hs_wlen_buffer | the WLEN input inverter and its two output branches, WLI for the replica word line and the row drivers and WLW for the write drivers, 5.34 x 4.95 um, with its own ptap1 and N+ well tie |
 | hs_row_driver | the row decoder NAND3 of PA, PB and WLI and the word-line inverter, 5.56 um wide at the row pitch, which it takes as a parameter, with its own ptap1 and N+ well tie |
 | hs_bl_pad | the gate-capacitor padding of one bitline, about 120 fF, 2.67 x 6.855 um at the column pitch, with its own ptap1 and N+ well tie |
+| hs_sense_amp | the latch sense amplifier of one bit column, 2.67 x 11.975 um at the column pitch: its NMOS pair in one strip placed dummy, A, B, B, A, dummy inside a closed guard ring on VSS, the tail, and the isolation, cross-coupled and reset PMOS, with an N+ well tie |
+| hs_guard_ring | the closed ring of substrate tap from Activ, pSD, Cont and Metal1 that hs_sense_amp draws around its pair, drawn alone around the same box |
 | hs_sram16x16 | 16 x 16 bits, a strap every 8 columns, a dummy ring and a Metal4 power grid; the periphery comes later under this name |
 
 Signoff runs six benches of ours at every corner of the specification.
@@ -39,8 +41,8 @@ The project needs the chip machine's tools on PATH: KLayout, ngspice, Magic, Net
 On a fresh machine:
 
     make          # build/venv, every GDS in build/gds and every generated netlist in build/netlist
-    make test     # pytest, the detector threshold check and signoff run signoff/sram16x16.toml,
-                  # failing when any of them fails
+    make test     # pytest, the detector threshold check, the guard ring check and
+                  # signoff run signoff/sram16x16.toml, failing when any of them fails
 
 `make` creates a virtual environment in build/venv that sees the packages of python3, and installs into it those of requirements.txt that python3 lacks. It works the same where python3 is the system's externally managed Python, which refuses a plain `pip install`. Every make target and every bench that signoff runs uses build/venv.
 
@@ -64,6 +66,7 @@ On a fresh machine:
 | `make study-retention-mismatch` | hold on the strap-side and mid-span cells over 40 mismatch samples at the typical corner, writing doc/studies/retention_mismatch.csv |
 | `make study-hold-settle` | the hold bench's settled state against a 2 us hold transient at the slow and fast corners, writing doc/studies/hold_settle.csv |
 | `make study-read-path` | benches/read_path.py on the extracted bit column with the periphery schematics, at every trim code, both WLEN edges and three replica loads, at the corners in READ_PATH_CORNERS (default tt, ss, ff, sf and fs), with k and the padding one step either side of the design at tt, writing doc/studies/read_path.csv and the Split budget's figures in doc/studies/read_path_budget.csv |
+| `make guard-ring` | the guard ring check on every cell that holds a matched pair, today hs_sense_amp. It is part of `make test` and the check of the fault guard_ring_removed |
 | `make detector-threshold` | the DC switching point of the extracted hs_rbl_detect against its schematic at three corners, failing beyond 10 mV. It is part of `make test`, and DETECTOR_TABLE names its CSV |
 | `make trim` | benches/trim.py on the drawn read path at every trim code, tt, ss and ff and both WLEN edges, each corner judged by split.py, writing doc/studies/trim_drawn.csv and the judged figures in doc/studies/trim_drawn_report.csv. It runs outside CI |
 | `make clean` | removes build/ |
