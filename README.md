@@ -21,7 +21,7 @@ The library holds the central cells, the strapped array, the drawn self-timing p
 | hs_guard_ring | the closed ring of substrate tap from Activ, pSD, Cont and Metal1 that hs_sense_amp draws around its pair, drawn alone around the same box |
 | hs_sram16x16 | 16 x 16 bits, a strap every 8 columns, a dummy ring and a Metal4 power grid; the periphery comes later under this name |
 
-Signoff runs six benches of ours at every corner of the specification.
+Signoff runs six benches of ours at every corner of the specification, and the offset bench over 40 mismatch samples at the typical corner.
 
 | Bench | What it measures |
 |---|---|
@@ -31,8 +31,9 @@ Signoff runs six benches of ours at every corner of the specification.
 | write | N-curves and write trips from BL and from BLB of the same two cells, each side from the value it must overwrite |
 | hold | retention voltage of the data-holding sequence on row 0, bisected for All-Low and All-High data |
 | leak | standby current of the whole array with every word line low and the bitlines at VDD |
+| offset | input offset of the lone extracted sense amplifier, bisected on the bitline differential |
 
-doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the strap span study, the fault pulldown_to_access_width and the run times. doc/write.md gives the write margin and the N-curves, and doc/retention.md the data-holding sequence, the trajectory diagrams, retention under mismatch and the standby current. doc/read_path.md gives the read path at schematic level, its sizes, the split at five corners against the Split budget, the write and precharge timing with the controller's minimum precharge time, and the trim sweep and the lead on the drawn read path against its schematics. doc/design_review.rst keeps the review findings and what covers each.
+doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the strap span study, the fault pulldown_to_access_width and the run times. doc/write.md gives the write margin and the N-curves, and doc/retention.md the data-holding sequence, the trajectory diagrams, retention under mismatch and the standby current. doc/read_path.md gives the read path at schematic level, its sizes, the split at five corners against the Split budget, the write and precharge timing with the controller's minimum precharge time, and the trim sweep and the lead on the drawn read path against its schematics. doc/periphery.md gives the sense amplifier, its offset bench, and the offset against the split's lower limit and the Pelgrom estimate. doc/design_review.rst keeps the review findings and what covers each.
 
 ## Set-up
 
@@ -87,6 +88,7 @@ On a fresh machine:
 | hasp_strap/readpath.py | the read-path decks, their figures and the hand split |
 | hasp_strap/detector.py | the detector's DC switching point, drawn against schematic |
 | hasp_strap/hold.py | the data-holding sequence and its bisection, behind hold and the retention studies |
+| hasp_strap/offset.py | the Pelgrom estimate of the sense amplifier's offset from the kit's threshold mismatch |
 | hasp_strap/analysis/ | butterfly (static noise margin), knees (knee nodes by connectivity), drc_report (LU items of signoff's report.json), ncurve (N-curve figures and write trips), divider (the divider line of a trajectory diagram) and split (the step, the monotonicity and the calibration code of a trim sweep) |
 | hasp_strap/checks/ | guard_ring, which asks for one closed ring of ptap on VSS around every NMOS gate of a matched pair, a rule that LVS cannot see and no rule deck of the kit holds. `python3 -m hasp_strap.checks.guard_ring GDS [--cell NAME] [--pair SL,SLB] [--ground VSS]` exits 0 on a closed ring, 1 on a finding and 2 when the file or the pair cannot be read. tests/cases/guard_ring_cases.py draws its planted cases |
 | hasp_strap/studies/ | drivers of the make study targets |
