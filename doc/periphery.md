@@ -108,22 +108,28 @@ The PMOS pair weighs a fifth of the NMOS pair because it starts the decision swi
 
 ## Results
 
-All figures are at the typical corner, tt at 1.20 V and 25 C, on the schematic, from runs on commit 273cf5a.
+All figures are at the typical corner, tt at 1.20 V and 25 C, unless a row names other corners. The schematic runs are on commit 273cf5a. The extracted runs are on commit 3ce593e, with the same bench, on the netlist that `signoff extract` wrote to build/extracted/hs_sense_amp.spice in the main checkout with main at commit b044fd9. The commands below call it EXTRACTED.
 
 | Figure | Schematic | Extracted |
 |---|---|---|
-| mean offset over 40 samples | -1.25 mV | not yet run |
-| sigma | 9.71 mV | not yet run |
-| 3-sigma offset, magnitude of the mean plus 3 sigma | 30.39 mV | not yet run |
-| least and greatest sample | -24.0 mV (seed 23), +16.5 mV (seed 15) | not yet run |
-| offset without mismatch | 0.0 mV at typical, slow and fast | not yet run |
-| 80 mV, the split's lower limit, over the 3-sigma offset | 2.63 | not yet run |
-| sigma over the Pelgrom estimate of the NMOS pair, 10.82 mV | 0.90 | not yet run |
-| sigma over the Pelgrom estimate of both pairs, 10.04 mV | 0.97 | not yet run |
-| 3-sigma offset over 3 times the estimate of both pairs, 30.11 mV | 1.01 | not yet run |
+| mean offset over 40 samples | -1.25 mV | -12.03 mV |
+| sigma | 9.71 mV | 9.51 mV |
+| 3-sigma offset, magnitude of the mean plus 3 sigma | 30.39 mV | 40.57 mV |
+| least and greatest sample | -24.0 mV (seed 23), +16.5 mV (seed 15) | -32.5 mV (seed 16), +2.5 mV (seed 40) |
+| offset without mismatch, typical, slow and fast | 0.0, 0.0 and 0.0 mV | -12.0, -11.0 and -13.5 mV |
+| 80 mV, the split's lower limit, over the 3-sigma offset | 2.63 | 1.97 |
+| sigma over the Pelgrom estimate of the NMOS pair, 10.82 mV | 0.90 | 0.88 |
+| sigma over the Pelgrom estimate of both pairs, 10.04 mV | 0.97 | 0.95 |
+| 3-sigma offset over 3 times the estimate of both pairs, 30.11 mV | 1.01 | 1.35 |
 
-The mismatch figures come from `signoff sim signoff/sram16x16.toml offset --schematic --samples 40`, whose row gives -30.394 mV as its worst value and 27.894 mV as its greatest. The run of `python3 benches/offset.py --corner typical --netlist cells/hs_sense_amp.spice --out build/runs/c_seeds --seeds 1-40` gave the same offset as signoff for every one of the 40 seeds. The offset without mismatch comes from `signoff sim signoff/sram16x16.toml offset --schematic --samples 0`, in which every corner ended in the bracket -0.25 to +0.25 mV.
+The schematic's mismatch figures come from `signoff sim signoff/sram16x16.toml offset --schematic --samples 40`, whose row gives -30.394 mV as its worst value and 27.894 mV as its greatest. The run of `python3 benches/offset.py --corner typical --netlist cells/hs_sense_amp.spice --out build/runs/c_seeds --seeds 1-40` gave the same offset as signoff for every one of the 40 seeds. The schematic's offset without mismatch comes from `signoff sim signoff/sram16x16.toml offset --schematic --samples 0`, in which every corner ended in the bracket -0.25 to +0.25 mV.
 
-The bitline split's lower limit is 2.6 times the 3-sigma offset, so a sense amplifier at 3 sigma still reads a split at the lower limit with 50 mV to spare. The simulated sigma lies 3% below the estimate of both pairs and 10% below that of the NMOS pair alone. Forty samples give a sigma to about 11% at one sigma, so both estimates agree with the simulation. The NMOS pair alone already gives a fair first guess, and the weighted PMOS pair brings the estimate within 3% of the simulation.
+The extracted mismatch figures come from `python3 benches/offset.py --corner typical --netlist EXTRACTED --out build/runs/extracted_seeds --seeds 1-40`, and the offset without mismatch from the same command with `--corner typical`, `slow` and `fast` and no `--seeds`. The extracted netlist holds each finger as a device of its own, so the seed of a sample draws other devices there than in the schematic, and sample N of the two columns cannot be compared one by one. Two fingers of 0.5 um with independent mismatch give the same sigma as one device of 1.0 um, so the two distributions can be compared.
 
-The extracted column is not yet run, because the layout of hs_sense_amp does not exist yet. Its run is to be the outside-signoff command above with the extracted netlist as NETLIST, seeds 1 to 40 at the typical corner.
+On the schematic, the bitline split's lower limit is 2.6 times the 3-sigma offset, so a sense amplifier at 3 sigma still reads a split at the lower limit with 50 mV to spare. The simulated sigma lies 3% below the estimate of both pairs and 10% below that of the NMOS pair alone. Forty samples give a sigma to about 11% at one sigma, so both estimates agree with the simulation. The NMOS pair alone already gives a fair first guess, and the weighted PMOS pair brings the estimate within 3% of the simulation.
+
+### Systematic offset of the drawn cell
+
+The drawn cell keeps the sigma of the schematic, but its mean moves to -12 mV, and the offset without mismatch shows the same shift at every corner. The layout therefore favours reading BL low, and BLB must fall 12 mV further than BL would to be read low. That takes the 3-sigma offset from 30.4 to 40.6 mV, and the margin to the split's lower limit from 50 to 39 mV.
+
+The shift comes from the extracted capacitance. Summed over the extracted netlist's capacitors, SLB carries 3.98 fF and SL 3.82 fF, so SLB is the heavier node and falls later, and SL wins the race. SE couples 0.164 fF to SLB and 0.135 fF to SL, which kicks SLB up further when SE rises. In runs of the bench without mismatch on copies of the extracted netlist, not kept, the offset was -0.5 mV with every capacitor removed, -7.5 mV with only the capacitors between SE and the latch nodes removed, and -11.5 mV with every resistor set to 1 mohm. A layout that balances the capacitance of SL and SLB, the coupling from SE included, would bring the mean back towards zero.
