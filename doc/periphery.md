@@ -132,4 +132,4 @@ On the schematic, the bitline split's lower limit is 2.6 times the 3-sigma offse
 
 The drawn cell keeps the sigma of the schematic, but its mean moves to -12 mV, and the offset without mismatch shows the same shift at every corner. The layout therefore favours reading BL low, and BLB must fall 12 mV further than BL would to be read low. That takes the 3-sigma offset from 30.4 to 40.6 mV, and the margin to the split's lower limit from 50 to 39 mV.
 
-The shift comes from the extracted capacitance. Summed over the extracted netlist's capacitors, SLB carries 3.98 fF and SL 3.82 fF, so SLB is the heavier node and falls later, and SL wins the race. SE couples 0.164 fF to SLB and 0.135 fF to SL, which kicks SLB up further when SE rises. In runs of the bench without mismatch on copies of the extracted netlist, not kept, the offset was -0.5 mV with every capacitor removed, -7.5 mV with only the capacitors between SE and the latch nodes removed, and -11.5 mV with every resistor set to 1 mohm. A layout that balances the capacitance of SL and SLB, the coupling from SE included, would bring the mean back towards zero.
+The shift comes from the extracted capacitance. Summed over the extracted netlist's capacitors, SLB carries 3.98 fF and SL 3.82 fF, so SLB is the heavier node and falls later, and SL wins the race. SE couples 0.164 fF to SLB and 0.135 fF to SL, which kicks SLB up further when SE rises. In runs of the bench without mismatch on copies of the extracted netlist, not kept, the offset was -0.5 mV with every capacitor removed, -7.5 mV with only the capacitors between SE and the latch nodes removed, and -11.5 mV with every resistor set to 1 milliohm. A layout that balances the capacitance of SL and SLB, the coupling from SE included, would bring the mean back towards zero.
