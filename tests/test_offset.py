@@ -428,3 +428,20 @@ def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr(rowdeck, "run", run)
     assert bench.main([]) == 1
     assert "timestep too small" in capsys.readouterr().err
+
+
+def test_unresolved_end_prints_no_figure(monkeypatch, tmp_path, capsys):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+
+    def run(deck_text, folder, name):
+        return output(0.55, 0.60, bl=VDD, blb=VDD - 0.06425)
+
+    monkeypatch.setattr(rowdeck, "run", run)
+    assert bench.main([]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert "did not resolve at -64.2500 mV" in captured.err

@@ -83,7 +83,7 @@ Every trial of a sample is its own ngspice run with the same header and a netlis
 
 The sign-off row is sense_offset, a stretch row on the figure offset.offset_mv with 40 samples and the statistic 3sigma. For a signed figure without a limit, signoff gives the mean less 3 sigma as the row's worst value and the mean plus 3 sigma as its greatest. Our 3-sigma offset is the larger magnitude of the two, the magnitude of the mean plus 3 sigma. The outside run with `--seeds` prints it as offset_3sigma_mv, beside offset_mean_mv and offset_sigma_mv, the sample standard deviation that signoff takes too.
 
-One sample takes 3.8 s under signoff and 3.1 s outside it on one core of this machine, from the two 40-sample runs on the schematic in the results below (153.8 s and 124.4 s).
+One sample takes 3.8 s under signoff and 3.1 s outside it on one core of this machine, from the two 40-sample runs on the schematic in the results below (153.8 s and 124.4 s). On the extracted netlist, with its 163 wire resistors and capacitors, a sample takes 3.8 s outside signoff (153.9 s for the 40 samples below).
 
 ## Pelgrom estimate
 
