@@ -20,7 +20,7 @@ When SE rises, the isolation gates close and the tail turns on at the same edge.
 | SE | input | sense enable. High closes the isolation gates and turns the tail on |
 | PCHB | input | precharge, active low. Low resets SL and SLB to VDD |
 | SL, SLB | output | latch nodes on the BL and BLB side, to the output latch |
-| VDD, VSS | supply | |
+| VDD, VSS | supply | supply and ground |
 
 ### Devices
 
@@ -104,7 +104,7 @@ The estimate from the NMOS pair alone is 10.82 mV. The weight of a pair is the o
 
 These runs are `python3 benches/offset.py --corner typical --netlist cells/hs_sense_amp.spice --out build/runs/shift/DEVICE=MV --shift DEVICE=MV --bracket=-32,32 --steps 10`, without mismatch, on commit 273cf5a. Ten halvings of the 64 mV bracket resolve 0.0625 mV, and the weight is the difference of the two offsets over 40 mV.
 
-The PMOS pair weighs a fifth of the NMOS pair because it starts the decision switched off. When SE rises, SL and SLB sit at VDD, so each PMOS has its gate and source near VDD. It conducts only after the latch nodes have fallen by a PMOS threshold, and by then the NMOS pair has set most of the differential. The isolation gates are closed once SE is high, so their threshold mismatch hardly reaches the latch. Their weight of 0.03 adds 0.4 mV in quadrature, and the estimate leaves them out. The kit also varies the current factor (factuo), the width and the length of each device, and the estimate leaves these out too.
+The PMOS pair weighs about a fifth of the NMOS pair because it starts the decision switched off. When SE rises, SL and SLB sit at VDD, so each PMOS has its gate and source near VDD. It conducts only after the latch nodes have fallen by a PMOS threshold, and by then the NMOS pair has set most of the differential. The isolation gates are closed once SE is high, so their threshold mismatch hardly reaches the latch. Their weight of 0.03 gives a term of 0.4 mV, which moves the estimate by less than 0.01 mV in quadrature, so the estimate leaves them out. The kit also varies the current factor (factuo), the width and the length of each device, and the estimate leaves these out too.
 
 ## Results
 
