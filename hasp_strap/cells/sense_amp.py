@@ -195,12 +195,13 @@ def wire_pair(layout, cell):
         devices.box(layout, cell, "Metal1", min(x, CENTRE), y - half, max(x, CENTRE), y + half)
         via1(layout, cell, x, y)
 
-    for net, bus in (("SL", LEFT_BUS), ("SLB", RIGHT_BUS)):
-        ys = [y for y, n in heads if n == net]
-        ys_gate = [y for y, n in gates if n == net]
-        bottom = min([y - half for y in ys] + [y - half - tech.M1_ENDCAP_CONT for y in ys_gate])
-        top = max([y + half for y in ys] + [y + half + tech.M1_ENDCAP_CONT for y in ys_gate])
-        devices.box(layout, cell, "Metal1", bus[0], bottom, bus[1], top)
+    # Both buses span the A gates' pads, so that SL and SLB see the same length of ring
+    ends = [y - half for y, n in heads if n in BUS_X] + [y - half - tech.M1_ENDCAP_CONT
+                                                         for y, n in gates if n in BUS_X]
+    tops = [y + half for y, n in heads if n in BUS_X] + [y + half + tech.M1_ENDCAP_CONT
+                                                         for y, n in gates if n in BUS_X]
+    for bus in (LEFT_BUS, RIGHT_BUS):
+        devices.box(layout, cell, "Metal1", bus[0], min(ends), bus[1], max(tops))
     return min(y for y, net in heads if net == "TAIL")
 
 
@@ -256,10 +257,13 @@ def wire_se(layout, cell):
 
 
 def wire_pchb(layout, cell):
+    """PCHB: one poly bar over both reset gates, contacted at both ends to keep SL and SLB alike."""
     y = sum(PCHB_BAR) / 2
-    devices.box(layout, cell, "GatPoly", gate_span(ROW_X)[0], PCHB_BAR[0], PCHB_X, PCHB_BAR[1])
-    poly_contact(layout, cell, PCHB_X, y)
-    select_line(layout, cell, PCHB_X, y, y - STRIPE / 2, y + STRIPE / 2, True)
+    ends = (WIDTH - PCHB_X, PCHB_X)
+    devices.box(layout, cell, "GatPoly", ends[0], PCHB_BAR[0], ends[1], PCHB_BAR[1])
+    for x in ends:
+        poly_contact(layout, cell, x, y)
+        select_line(layout, cell, x, y, y - STRIPE / 2, y + STRIPE / 2, True)
     return y - STRIPE / 2, y + STRIPE / 2
 
 
