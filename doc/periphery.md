@@ -37,6 +37,63 @@ All devices are sg13_lv_nmos and sg13_lv_pmos. W is the total width over all fin
 
 The NMOS pair is the one pair at twice the minimum length, and its threshold mismatch sets most of the offset, as the sections below show. The reset devices take PCHB rather than SE, because a device that pulled the latch nodes up whenever SE is low would also pull the bitlines up through the open isolation gates during the whole read (doc/read_path.md).
 
+### Layout
+
+hs_sense_amp is drawn at the column pitch, 2.67 um wide and 11.975 um tall, so that one cell stands under each bit column. From the bottom up it holds the VSS rail, the guard ring with the NMOS pair inside, the tail, the isolation row, the cross-coupled row, the reset row and the well tie under the VDD rail. BL and BLB come in at the top on the bitcell's Metal2 tracks and jog to the isolation heads. SL and SLB run on Metal2 from the isolation row down over the ring to the bottom edge, where the output latch will take them. SE and PCHB cross the whole cell on Metal3, so that a row of cells joins them by abutment.
+
+| Pin | Layer | Place |
+|---|---|---|
+| BL, BLB | Metal2 | top edge, x = 0.875 and 1.795 um, the bitcell's bitline tracks |
+| SL, SLB | Metal2 | bottom edge, x = 0.825 and 1.845 um |
+| SE | Metal3 | across the cell at y = 7.925 um |
+| PCHB | Metal3 | across the cell at y = 10.47 um |
+| VDD | Metal1 | rail across the top, over the N+ well tie |
+| VSS | Metal1 | rail across the bottom, one piece with the guard ring |
+
+The four fingers of the pair and the two dummies stand in one vertical strip of NMOS 0.5 um wide, with the gates across it. Here A is XNL (drain SL, gate SLB) and B is XNR (drain SLB, gate SL). The strip is three Activ segments, bottom up dummy and A, then B and B, then A and dummy. Both devices have their centroid at the middle of the strip, 3.195 um above the bottom edge, and each has one finger whose current flows up and one whose current flows down.
+
+The segments are broken between A and B on purpose. In one unbroken strip the two B fingers would share one drain head, while the A fingers, which are not neighbours, would need two, so SL would carry twice the drain junction of SLB. With the breaks each device has two drain heads, the dummies share the outer TAIL heads as the schematic has them, and every finger sees the same surroundings: its drain at a segment end and a gate beyond its source.
+
+The B gates are contacted on a Metal1 bus left of the strip, which is SL, and the A gates on a bus to the right, which is SLB. Each drain head runs to its bus and up through Via1 to its Metal2 line, and the TAIL heads go through Via1 to a Metal2 line in the middle, which runs up to the tail's drain. Only Metal2 leaves the ring. The dummies' gates are contacted on the left and tied to the ring by short Metal1 stubs.
+
+In the PMOS rows the SL heads stand on one column at x = 0.825 um and the SLB heads on another at 1.845 um, joined on Metal1. The cross-coupled gates cross over each other's node, so PL's gate is contacted below its row and runs across to the SLB column, and PR's gate is contacted above its row and runs across to the SL column. The SE poly bar joins both isolation gates under their row, and the tail's gate runs up into it, so the tail needs no via of its own. The PCHB bar joins both reset gates and is contacted at both ends.
+
+### Balancing the latch nodes
+
+The first drawing had an offset of -12 mV without mismatch, against 0 mV for the schematic. SLB carried 0.16 fF more wiring capacitance than SL, because the SLB bus reached out to the A gates and ran 0.74 um longer beside the ring, and because PCHB was contacted on the right only, across the SLB column. Both buses now span the A gates, and the PCHB bar is contacted at both ends. That brought the offset without mismatch to -2.0 mV. The rest comes from the cross-coupled gates, whose straps sit on opposite sides of their row, so that SL passes nearer VDD and PCHB and SLB nearer SE.
+
+| Wiring capacitance, fF | First drawing | Balanced |
+|---|---|---|
+| SL | 3.820 | 4.025 |
+| SLB | 3.984 | 3.995 |
+| SLB to VSS less SL to VSS | +0.126 | -0.011 |
+| SLB to PCHB less SL to PCHB | +0.036 | -0.025 |
+| SLB to SE less SL to SE | +0.030 | +0.030 |
+| SLB to VDD less SL to VDD | -0.037 | -0.031 |
+| offset without mismatch, typical, mV | -12.0 | -2.0 |
+
+Each column sums the capacitors of build/extracted/hs_sense_amp.spice, which `signoff extract signoff/sram16x16.toml hs_sense_amp` wrote at commit b044fd9 (first drawing) and at commit 4ca663a (balanced). The offsets are the bench's runs on those netlists that the results below name.
+
+### Guard ring
+
+hasp_strap/cells/guard_ring.py draws the ring around a box: Activ 0.30 um wide with pSD 0.03 um past it on both sides, contacts on its centre line at a pitch of at least 0.34 um on the 5 nm grid, and Metal1 0.26 um wide, so that the corner contacts keep their 0.05 um endcap in both directions. In hs_sense_amp the box lies 0.53 um beside the strip, to clear the gate pads and the Metal1 around the bus vias, and 0.21 um beyond its ends, which is pSD.d plus the ring's pSD. The ring's bottom side is the VSS rail, and the tail's source and the dummies' gates land on it. The cell hs_guard_ring draws the same ring around the same box alone. Signoff's lvs refuses a schematic without devices, so hs_guard_ring keeps a 'tool:' row on lvs, as hs_strap does, and the guard ring check and the lvs of hs_sense_amp stand in.
+
+## Guard ring check
+
+LVS cannot see the ring, because a tap is only a wire to the substrate, and no rule deck of the kit asks for one. hasp_strap/checks/guard_ring.py therefore reads the GDS and asks for one closed ring of ptap (Activ and pSD outside NWell, with Metal1 over it and a contact in it) that holds every NMOS gate of the named pair in one hole, touches none of them, and has its Metal1 on the ground net. A gate belongs to the pair when its poly is on one of the two named nets, SL and SLB by default, traced through contacts, Metal1, Via1 and Metal2 to a label. When the ring is open, the check closes it by sizing it out and back by half a distance, and the smallest distance at which a hole holds the pair is the width of the largest gap. Past 2.0 um it reports no ring.
+
+`make guard-ring` runs it on every cell that holds a matched pair, today hs_sense_amp, and `make test` runs that target. It exits 0 on a closed ring, 1 on a finding and 2 when the file or the pair cannot be read. Every message of a finding names the guard ring.
+
+| Layout | Message |
+|---|---|
+| hs_sense_amp as drawn | `hs_sense_amp: guard ring closed around 4 devices of SL, SLB, on VSS` |
+| fault guard_ring_removed, the ring left out | `hs_sense_amp: no guard ring around the pair SL, SLB` |
+| fault guard_ring_gap, a cut of 0.34 um in the left side | `hs_sense_amp: guard ring open, largest gap 0.340 um at (0.405, 3.195)` |
+
+The gap fault is the case that only this check can catch. Its cut leaves the ring one piece of VSS, so the faulted layout is clean in DRC and matches its schematic, which a run of signoff's drc and lvs on the faulted GDS showed while the fault was written. The reported place agrees with the drawing in KLayout's coordinates: the ring's left side has its centre line at x = 0.555 - 0.30 / 2 = 0.405 um, and the cut is centred on the ring box, at y = (0.405 + 5.985) / 2 = 3.195 um.
+
+tests/cases/guard_ring_cases.py draws the planted cases as plain rectangles at SG13G2 sizes, because GDS files are not committed, and tests/test_guard_ring.py runs them. They hold a closed ring, a gap of one contact pitch, no ring, a finger outside the ring, a ring on another net and one with no label, a gap of 0.01 um and a finger 0.01 um on either side of the ring's inner edge, two gaps of 0.34 and 0.68 um in both orders, a gap at the 2.0 um bound and just past it, a missing, a garbled and a truncated file, and files without a clear top cell or pair. In the gap case the test works out the width and place from the generator's own box edges and holds the check's report to them within 1 nm.
+
 ## Offset bench
 
 benches/offset.py finds the input differential at which the latch of one hs_sense_amp changes its decision. Signoff runs it on the extracted cell alone, or on the schematic with `--schematic`, and outside signoff it runs on any netlist of the cell given with `--netlist`. The bench drives BL, BLB, PCHB and SE from ideal sources. There is no bitline capacitance, precharge or output latch in the deck.
@@ -108,28 +165,28 @@ The PMOS pair weighs about a fifth of the NMOS pair because it starts the decisi
 
 ## Results
 
-All figures are at the typical corner, tt at 1.20 V and 25 C, unless a row names other corners. The schematic runs are on commit 273cf5a. The extracted runs are on commit 3ce593e, with the same bench, on the netlist that `signoff extract` wrote to build/extracted/hs_sense_amp.spice in the main checkout with main at commit b044fd9. The commands below call it EXTRACTED.
+All figures are at the typical corner, tt at 1.20 V and 25 C, unless a row names other corners. The schematic runs are on commit 273cf5a of the bench's working branch. The extracted runs use the same bench on the netlists that `signoff extract signoff/sram16x16.toml hs_sense_amp` wrote to build/extracted/hs_sense_amp.spice, at commit b044fd9 for the first drawing and at commit 4ca663a for the balanced one.
 
-| Figure | Schematic | Extracted |
-|---|---|---|
-| mean offset over 40 samples | -1.25 mV | -12.03 mV |
-| sigma | 9.71 mV | 9.51 mV |
-| 3-sigma offset, magnitude of the mean plus 3 sigma | 30.39 mV | 40.57 mV |
-| least and greatest sample | -24.0 mV (seed 23), +16.5 mV (seed 15) | -32.5 mV (seed 16), +2.5 mV (seed 40) |
-| offset without mismatch, typical, slow and fast | 0.0, 0.0 and 0.0 mV | -12.0, -11.0 and -13.5 mV |
-| 80 mV, the split's lower limit, over the 3-sigma offset | 2.63 | 1.97 |
-| sigma over the Pelgrom estimate of the NMOS pair, 10.82 mV | 0.90 | 0.88 |
-| sigma over the Pelgrom estimate of both pairs, 10.04 mV | 0.97 | 0.95 |
-| 3-sigma offset over 3 times the estimate of both pairs, 30.11 mV | 1.01 | 1.35 |
+| Figure | Schematic | First drawing | Balanced drawing |
+|---|---|---|---|
+| mean offset over 40 samples | -1.25 mV | -12.03 mV | -2.04 mV |
+| sigma | 9.71 mV | 9.51 mV | 9.58 mV |
+| 3-sigma offset, magnitude of the mean plus 3 sigma | 30.39 mV | 40.57 mV | 30.77 mV |
+| least and greatest sample | -24.0 mV (seed 23), +16.5 mV (seed 15) | -32.5 mV (seed 16), +2.5 mV (seed 40) | -23.0 mV (seed 16), +12.5 mV (seed 40) |
+| offset without mismatch, typical, slow and fast | 0.0, 0.0 and 0.0 mV | -12.0, -11.0 and -13.5 mV | -2.0, -2.0 and -2.5 mV |
+| 80 mV, the split's lower limit, over the 3-sigma offset | 2.63 | 1.97 | 2.60 |
+| sigma over the Pelgrom estimate of the NMOS pair, 10.82 mV | 0.90 | 0.88 | 0.89 |
+| sigma over the Pelgrom estimate of both pairs, 10.04 mV | 0.97 | 0.95 | 0.95 |
+| 3-sigma offset over 3 times the estimate of both pairs, 30.11 mV | 1.01 | 1.35 | 1.02 |
 
 The schematic's mismatch figures come from `signoff sim signoff/sram16x16.toml offset --schematic --samples 40`, whose row gives -30.394 mV as its worst value and 27.894 mV as its greatest. The run of `python3 benches/offset.py --corner typical --netlist cells/hs_sense_amp.spice --out build/runs/c_seeds --seeds 1-40` gave the same offset as signoff for every one of the 40 seeds. The schematic's offset without mismatch comes from `signoff sim signoff/sram16x16.toml offset --schematic --samples 0`, in which every corner ended in the bracket -0.25 to +0.25 mV.
 
-The extracted mismatch figures come from `python3 benches/offset.py --corner typical --netlist EXTRACTED --out build/runs/extracted_seeds --seeds 1-40`, and the offset without mismatch from the same command with `--corner typical`, `slow` and `fast` and no `--seeds`. The extracted netlist holds each finger as a device of its own, so the seed of a sample draws other devices there than in the schematic, and sample N of the two columns cannot be compared one by one. Two fingers of 0.5 um with independent mismatch give the same sigma as one device of 1.0 um, so the two distributions can be compared.
+The extracted mismatch figures come from `python3 benches/offset.py --corner typical --netlist build/extracted/hs_sense_amp.spice --out FOLDER --seeds 1-40`, and the offset without mismatch from the same command with `--corner typical`, `slow` and `fast` and no `--seeds`. The extracted netlist holds each finger as a device of its own, so the seed of a sample draws other devices there than in the schematic, and sample N of two columns cannot be compared one by one. Two fingers of 0.5 um with independent mismatch give the same sigma as one device of 1.0 um, so the distributions can be compared.
 
-On the schematic, the bitline split's lower limit is 2.6 times the 3-sigma offset, so a sense amplifier at 3 sigma still reads a split at the lower limit with 50 mV to spare. The simulated sigma lies 3% below the estimate of both pairs and 10% below that of the NMOS pair alone. Forty samples give a sigma to about 11% at one sigma, so both estimates agree with the simulation. The NMOS pair alone already gives a fair first guess, and the weighted PMOS pair brings the estimate within 3% of the simulation.
+On the balanced drawing, the bitline split's lower limit is 2.6 times the 3-sigma offset, so a sense amplifier at 3 sigma still reads a split at the lower limit with 49 mV to spare. The simulated sigma lies 5% below the estimate of both pairs and 11% below that of the NMOS pair alone. Forty samples give a sigma to about 11% at one sigma, so both estimates agree with the simulation. The NMOS pair alone already gives a fair first guess, and the weighted PMOS pair brings the estimate within 5% of the simulation.
 
-### Systematic offset of the drawn cell
+### Systematic offset of the first drawing
 
-The drawn cell keeps the sigma of the schematic, but its mean moves to -12 mV, and the offset without mismatch shows the same shift at every corner. The layout therefore favours reading BL low, and BLB must fall 12 mV further than BL would to be read low. That takes the 3-sigma offset from 30.4 to 40.6 mV, and the margin to the split's lower limit from 50 to 39 mV.
+The first drawing kept the sigma of the schematic, but its mean moved to -12 mV, and the offset without mismatch showed the same shift at every corner. That layout favoured reading BL low, so BLB had to fall 12 mV further than BL to be read low. It took the 3-sigma offset from 30.4 to 40.6 mV, and the margin to the split's lower limit from 50 to 39 mV.
 
-The shift comes from the extracted capacitance. Summed over the extracted netlist's capacitors, SLB carries 3.98 fF and SL 3.82 fF, so SLB is the heavier node and falls later, and SL wins the race. SE couples 0.164 fF to SLB and 0.135 fF to SL, which kicks SLB up further when SE rises. In runs of the bench without mismatch on copies of the extracted netlist, not kept, the offset was -0.5 mV with every capacitor removed, -7.5 mV with only the capacitors between SE and the latch nodes removed, and -11.5 mV with every resistor set to 1 milliohm. A layout that balances the capacitance of SL and SLB, the coupling from SE included, would bring the mean back towards zero.
+The shift came from the extracted capacitance. SLB carried 3.98 fF and SL 3.82 fF, so SLB was the heavier node and fell later, and SL won the race. SE coupled 0.164 fF to SLB and 0.135 fF to SL, which kicked SLB up further when SE rose. In runs of the bench without mismatch on copies of that extracted netlist, not kept, the offset was -0.5 mV with every capacitor removed, -7.5 mV with only the capacitors between SE and the latch nodes removed, and -11.5 mV with every resistor set to 1 milliohm. The balanced drawing above evens out the capacitance to VSS and PCHB, and its offset without mismatch is -2.0 mV at the typical and slow corners and -2.5 mV at the fast one.
