@@ -33,7 +33,7 @@ Signoff runs six benches of ours at every corner of the specification, and the o
 | leak | standby current of the whole array with every word line low and the bitlines at VDD |
 | offset | input offset of the lone extracted sense amplifier, bisected on the bitline differential |
 
-doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the strap span study, the fault pulldown_to_access_width and the run times. doc/write.md gives the write margin and the N-curves, and doc/retention.md the data-holding sequence, the trajectory diagrams, retention under mismatch and the standby current. doc/read_path.md gives the read path at schematic level, its sizes, the split at five corners against the Split budget, the write and precharge timing with the controller's minimum precharge time, and the trim sweep and the lead on the drawn read path against its schematics. doc/periphery.md gives the sense amplifier, its offset bench, and the offset against the split's lower limit and the Pelgrom estimate. doc/design_review.rst keeps the review findings and what covers each.
+doc/bitcell.md gives the sizing study, the cell layouts and the lone extracted cell. doc/ground.md gives the array, its ground network against the hand model, the in-array read SNM, the strap span study, the fault pulldown_to_access_width and the run times. doc/write.md gives the write margin and the N-curves, and doc/retention.md the data-holding sequence, the trajectory diagrams, retention under mismatch and the standby current. doc/read_path.md gives the read path at schematic level, its sizes, the split at five corners against the Split budget, the write and precharge timing with the controller's minimum precharge time, and the trim sweep and the lead on the drawn read path against its schematics. doc/periphery.md gives the sense amplifier, its layout and guard ring, the guard ring check, its offset bench, and the offset against the split's lower limit and the Pelgrom estimate. doc/design_review.rst keeps the review findings and what covers each.
 
 ## Set-up
 
