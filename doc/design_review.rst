@@ -130,9 +130,12 @@ names the bench and the document that cover the case.
        deck. hs_replica keeps LU.a and LU.b open as the same kind of
        pending rows, and hs_replica2x16, its column of 16 cells between
        hs_strap taps with a bit column beside it, passes every rule.
-       hs_replica_trim and hs_rbl_detect carry a ptap1 and an N+ well tie
-       of their own and pass every rule alone. Not built yet: drc of the
-       rest of the periphery.
+       hs_replica_trim, hs_rbl_detect, hs_wlen_buffer, hs_row_driver and
+       hs_bl_pad carry a ptap1 and an N+ well tie of their own and pass
+       every rule alone. hs_sense_amp has its guard ring for a ptap and an
+       N+ well tie under its VDD rail, and passes every rule alone. Not
+       built yet: drc of the precharge, the write driver and the output
+       latch.
    * - R7
      - The first bench list does not fit CI: at 16 ms per transient
        iteration and 85 ms per DC point on one thread for a 2,052-transistor
@@ -193,6 +196,10 @@ names the bench and the document that cover the case.
        and 8 and fail at span 16, on the same side of 20 um as the counted
        distances in doc/ground.md. The drc logs of those runs show the
        kit's deck executing M1.e to M5.f and TM2.bR.
+       hasp_strap/checks/guard_ring.py is written and runs on hs_sense_amp
+       in ``make test``. Its planted cases are in tests/cases/, and the
+       faults guard_ring_removed and guard_ring_gap, the second clean in
+       DRC and LVS, must make it fail (doc/periphery.md).
 
 .. list-table:: Cases from the second review
    :header-rows: 1
