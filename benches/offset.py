@@ -197,10 +197,12 @@ def shifted(text, device, shift_mv):
     lines = text.splitlines()
     found = [k for k, line in enumerate(lines) if line.split()[:1] == [device]]
     if len(found) != 1:
-        raise rowdeck.BenchError(f"the schematic holds {len(found)} devices named {device}, not one")
+        raise rowdeck.BenchError(f"the schematic holds {len(found)} devices named {device}, "
+                                 "not one")
     fields = lines[found[0]].split()
     if len(fields) < 6 or fields[5] not in ("sg13_lv_nmos", "sg13_lv_pmos"):
-        raise rowdeck.BenchError(f"{device} is no sg13_lv_nmos or sg13_lv_pmos: {lines[found[0]]!r}")
+        raise rowdeck.BenchError(f"{device} is no sg13_lv_nmos or sg13_lv_pmos: "
+                                 f"{lines[found[0]]!r}")
     if found[0] + 1 < len(lines) and lines[found[0] + 1].startswith("+"):
         raise rowdeck.BenchError(f"{device} continues on the next line")
     gate = fields[2]

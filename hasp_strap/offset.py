@@ -35,7 +35,8 @@ def kit_avt_mv_um(device, path=None):
     try:
         value = float(found[0])
     except ValueError:
-        raise rowdeck.BenchError(f"{path}: {device}_delvto_mm = {found[0]!r} is not a number") from None
+        raise rowdeck.BenchError(f"{path}: {device}_delvto_mm = {found[0]!r} is not a number") \
+            from None
     if not (math.isfinite(value) and value > 0):
         raise rowdeck.BenchError(f"{path}: {device}_delvto_mm = {value} is not above zero")
     return value * 1e3

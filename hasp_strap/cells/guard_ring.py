@@ -48,7 +48,8 @@ def contacts(layout, cell, centreline):
     half = tech.CONT_SIZE / 2
     row = positions(left, right)
     column = positions(bottom, top)[1:-1]
-    centres = [(x, y) for y in (bottom, top) for x in row] + [(x, y) for x in (left, right) for y in column]
+    centres = [(x, y) for y in (bottom, top) for x in row]
+    centres += [(x, y) for x in (left, right) for y in column]
     for x, y in centres:
         devices.box(layout, cell, "Cont", x - half, y - half, x + half, y + half)
     return len(centres)
@@ -69,7 +70,8 @@ def draw(layout, box, width, name="hs_guard_ring"):
     cell = layout.create_cell(name)
     outer = ring(layout, cell, box)
     left, bottom, right, _ = grow(outer, -METAL_INSET)
-    devices.pin(layout, cell, "Metal1", "VSS", left, bottom, right, bottom + WIDTH - 2 * METAL_INSET)
+    devices.pin(layout, cell, "Metal1", "VSS", left, bottom, right,
+                bottom + WIDTH - 2 * METAL_INSET)
     devices.box(layout, cell, "prBoundary", 0, outer[1] - CELL_MARGIN, width,
                 round(outer[3] + CELL_MARGIN, 3))
     return cell

@@ -63,6 +63,7 @@ PAIR_TOP = PAIR_BOTTOM + 3 * SEGMENT + 2 * tech.ACTIV_SPACE
 
 RAIL = 0.26                     # VSS and VDD Metal1 rails, as tall as the ring's Metal1
 STRIPE = 0.20                   # Metal2 and Metal3 lines
+PIN = 0.40                      # pin boxes at the top and bottom edges
 
 # Landing pads of the SE and PCHB via stacks, wide enough for M1.d and M2.d
 METAL1_LANDING = (0.47, 0.21)
@@ -100,13 +101,16 @@ RESET_TOP = RESET_BOTTOM + PMOS_WIDTH
 PCHB_X = 2.35
 
 # Well tie under the VDD rail
-TIE_Y = RESET_TOP + PSD_OVERHANG + tech.PSD_TO_NACTIV_NWELL + tech.CONT_SIZE / 2 + tech.ACTIV_OVER_CONT
+CONTACT_ROW = tech.CONT_SIZE + 2 * tech.ACTIV_OVER_CONT
+TIE_Y = RESET_TOP + PSD_OVERHANG + tech.PSD_TO_NACTIV_NWELL + CONTACT_ROW / 2
 TIE_CONTACTS = 4
-TIE_WIDTH = tech.CONT_SIZE + 2 * tech.ACTIV_OVER_CONT + (TIE_CONTACTS - 1) * (tech.CONT_SIZE + tech.CONT_SPACE)
-HEIGHT = round(TIE_Y + tech.CONT_SIZE / 2 + tech.ACTIV_OVER_CONT + tech.NWELL_OVER_NTIE, 3)
+TIE_WIDTH = CONTACT_ROW + (TIE_CONTACTS - 1) * (tech.CONT_SIZE + tech.CONT_SPACE)
+HEIGHT = round(TIE_Y + CONTACT_ROW / 2 + tech.NWELL_OVER_NTIE, 3)
 
-# Bitline jogs from the bitcell's tracks to the isolation heads
-JOG_BOTTOM = (ISOLATION_BOTTOM + ISOLATION_TOP) / 2 + 0.145 + tech.ACTIV_SPACE
+# Bitline jogs from the bitcell's tracks to the isolation heads, clear of the SL and SLB vias
+VIA_PAD = tech.VIA_SIZE / 2 + tech.MN_ENDCAP_VIA       # half length of a via's Metal2 pad
+M2_SPACE = 0.21                                        # M2.b
+JOG_BOTTOM = (ISOLATION_BOTTOM + ISOLATION_TOP) / 2 + VIA_PAD + M2_SPACE
 BITLINE_HEADS = (column(ISOLATION_X[0], 0), column(ISOLATION_X[1], 1))
 
 
@@ -128,18 +132,20 @@ def enclose(layout, cell, name, x, y, size, side, endcap, vertical):
 
 def via1(layout, cell, x, y, vertical=True):
     square(layout, cell, "Via1", x, y, tech.VIA_SIZE)
-    enclose(layout, cell, "Metal1", x, y, tech.VIA_SIZE, tech.M1_OVER_VIA1, tech.M1_ENDCAP_VIA1, vertical)
+    enclose(layout, cell, "Metal1", x, y, tech.VIA_SIZE, tech.M1_OVER_VIA1, tech.M1_ENDCAP_VIA1,
+            vertical)
     enclose(layout, cell, "Metal2", x, y, tech.VIA_SIZE, tech.MN_OVER_VIA, tech.MN_ENDCAP_VIA, True)
 
 
 def via2(layout, cell, x, y):
     square(layout, cell, "Via2", x, y, tech.VIA_SIZE)
     enclose(layout, cell, "Metal2", x, y, tech.VIA_SIZE, tech.MN_OVER_VIA, tech.MN_ENDCAP_VIA, True)
-    enclose(layout, cell, "Metal3", x, y, tech.VIA_SIZE, tech.MN_OVER_VIA, tech.MN_ENDCAP_VIA, False)
+    enclose(layout, cell, "Metal3", x, y, tech.VIA_SIZE, tech.MN_OVER_VIA, tech.MN_ENDCAP_VIA,
+            False)
 
 
 def poly_contact(layout, cell, x, y, vertical=True):
-    """Poly pad and contact centred on (x, y), with Metal1 endcaps top and bottom or left and right."""
+    """Poly pad and contact centred on (x, y), with Metal1 endcaps above and below, or beside."""
     square(layout, cell, "GatPoly", x, y, PAD)
     square(layout, cell, "Cont", x, y, tech.CONT_SIZE)
     enclose(layout, cell, "Metal1", x, y, tech.CONT_SIZE, 0, tech.M1_ENDCAP_CONT, vertical)
@@ -239,10 +245,10 @@ def select_line(layout, cell, x, y, bottom, top, vertical):
     """Gate contact at (x, y) up through Via1 and Via2 to a Metal3 line across the cell."""
     via1(layout, cell, x, y, vertical)
     via2(layout, cell, x, y)
-    width, height = METAL1_LANDING if not vertical else METAL1_LANDING[::-1]
-    devices.box(layout, cell, "Metal1", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
-    width, height = METAL2_LANDING
-    devices.box(layout, cell, "Metal2", x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+    for metal, (width, height) in (("Metal1", METAL1_LANDING[::-1] if vertical else METAL1_LANDING),
+                                   ("Metal2", METAL2_LANDING)):
+        devices.box(layout, cell, metal, x - width / 2, y - height / 2, x + width / 2,
+                    y + height / 2)
     devices.box(layout, cell, "Metal3", 0, bottom, WIDTH, top)
 
 
@@ -291,7 +297,8 @@ def wire_columns(layout, cell):
         devices.box(layout, cell, "Metal1", x - half, ISOLATION_BOTTOM, x + half, RESET_TOP)
         via1(layout, cell, x, middle)
         line = BUS_X["SL"] if x == SL_X else BUS_X["SLB"]
-        devices.box(layout, cell, "Metal2", line - STRIPE / 2, 0, line + STRIPE / 2, middle + 0.145)
+        devices.box(layout, cell, "Metal2", line - STRIPE / 2, 0, line + STRIPE / 2,
+                    middle + VIA_PAD)
 
 
 def wire_bitlines(layout, cell):
@@ -299,26 +306,27 @@ def wire_bitlines(layout, cell):
     for head, track in zip(BITLINE_HEADS, (BL_X, BLB_X)):
         via1(layout, cell, head, middle)
         low, high = min(head, track) - STRIPE / 2, max(head, track) + STRIPE / 2
-        devices.box(layout, cell, "Metal2", head - STRIPE / 2, middle - 0.145, head + STRIPE / 2,
+        devices.box(layout, cell, "Metal2", head - STRIPE / 2, middle - VIA_PAD, head + STRIPE / 2,
                     JOG_BOTTOM + STRIPE)
         devices.box(layout, cell, "Metal2", low, JOG_BOTTOM, high, JOG_BOTTOM + STRIPE)
-        devices.box(layout, cell, "Metal2", track - STRIPE / 2, JOG_BOTTOM, track + STRIPE / 2, HEIGHT)
+        devices.box(layout, cell, "Metal2", track - STRIPE / 2, JOG_BOTTOM, track + STRIPE / 2,
+                    HEIGHT)
 
 
 def wire_tail_line(layout, cell, lowest):
-    devices.box(layout, cell, "Metal2", CENTRE - STRIPE / 2, lowest - 0.145, CENTRE + STRIPE / 2,
-                TAIL_VIA_Y + 0.145)
+    devices.box(layout, cell, "Metal2", CENTRE - STRIPE / 2, lowest - VIA_PAD, CENTRE + STRIPE / 2,
+                TAIL_VIA_Y + VIA_PAD)
 
 
 def wire_supply(layout, cell):
-    """VDD heads of the cross-coupled row join the reset row's on Metal2, which rises to the rail."""
+    """The cross-coupled row's VDD head joins the reset row's on Metal2, which rises to the rail."""
     half = tech.CONT_SIZE / 2
     cross = (CROSS_BOTTOM + CROSS_TOP) / 2
     reset = (RESET_BOTTOM + RESET_TOP) / 2
     via1(layout, cell, CENTRE, cross)
     via1(layout, cell, CENTRE, reset)
-    devices.box(layout, cell, "Metal2", CENTRE - STRIPE / 2, cross - 0.145, CENTRE + STRIPE / 2,
-                reset + 0.145)
+    devices.box(layout, cell, "Metal2", CENTRE - STRIPE / 2, cross - VIA_PAD, CENTRE + STRIPE / 2,
+                reset + VIA_PAD)
     rail = TIE_Y - RAIL / 2
     devices.box(layout, cell, "Metal1", CENTRE - half, RESET_TOP, CENTRE + half, rail)
     devices.pin(layout, cell, "Metal1", "VDD", 0, rail, WIDTH, rail + RAIL)
@@ -339,10 +347,11 @@ def pins(layout, cell, se, pchb):
     devices.pin(layout, cell, "Metal3", "SE", 0, se[0], WIDTH, se[1])
     devices.pin(layout, cell, "Metal3", "PCHB", 0, pchb[0], WIDTH, pchb[1])
     for name, x in (("BL", BL_X), ("BLB", BLB_X)):
-        devices.pin(layout, cell, "Metal2", name, x - STRIPE / 2, HEIGHT - 0.4, x + STRIPE / 2, HEIGHT)
+        devices.pin(layout, cell, "Metal2", name, x - STRIPE / 2, HEIGHT - PIN, x + STRIPE / 2,
+                    HEIGHT)
     for name in ("SL", "SLB"):
         x = BUS_X[name]
-        devices.pin(layout, cell, "Metal2", name, x - STRIPE / 2, 0, x + STRIPE / 2, 0.4)
+        devices.pin(layout, cell, "Metal2", name, x - STRIPE / 2, 0, x + STRIPE / 2, PIN)
 
 
 def draw(layout, name="hs_sense_amp"):
