@@ -90,6 +90,8 @@ LVS cannot see the ring, because a tap is only a wire to the substrate, and no r
 | fault guard_ring_removed, the ring left out | `hs_sense_amp: no guard ring around the pair SL, SLB` |
 | fault guard_ring_gap, a cut of 0.34 um in the left side | `hs_sense_amp: guard ring open, largest gap 0.340 um at (0.405, 3.195)` |
 
+Each fault's entry in signoff/sram16x16.toml runs `make guard-ring` and expects the words of its message, "no guard ring around the pair" and "guard ring open, largest gap 0.340 um". The bare words "guard ring" would not do, because the passing message holds them too, and signoff refuses a fault whose expected words the clean run prints as well.
+
 The gap fault is the case that only this check can catch. Its cut leaves the ring one piece of VSS, so the faulted layout is clean in DRC and matches its schematic, which a run of signoff's drc and lvs on the faulted GDS showed while the fault was written. The reported place agrees with the drawing in KLayout's coordinates: the ring's left side has its centre line at x = 0.555 - 0.30 / 2 = 0.405 um, and the cut is centred on the ring box, at y = (0.405 + 5.985) / 2 = 3.195 um.
 
 tests/cases/guard_ring_cases.py draws the planted cases as plain rectangles at SG13G2 sizes, because GDS files are not committed, and tests/test_guard_ring.py runs them. They hold a closed ring, a gap of one contact pitch, no ring, a finger outside the ring, a ring on another net and one with no label, a gap of 0.01 um and a finger 0.01 um on either side of the ring's inner edge, two gaps of 0.34 and 0.68 um in both orders, a gap at the 2.0 um bound and just past it, a missing, a garbled and a truncated file, and files without a clear top cell or pair. In the gap case the test works out the width and place from the generator's own box edges and holds the check's report to them within 1 nm.
