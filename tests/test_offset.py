@@ -403,12 +403,17 @@ def test_under_signoff_without_header_fails(monkeypatch, tmp_path, capsys):
     assert "SIGNOFF_HEADER is not set" in capsys.readouterr().err
 
 
-def test_under_signoff_prints_the_offset_and_its_bracket(monkeypatch, tmp_path, capsys):
+def under_signoff(monkeypatch, tmp_path):
+    """The environment that signoff gives a bench command, with a header of one line."""
     header = tmp_path / "header.spice"
     header.write_text(".param vdd=1.2\n")
     monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+
+
+def test_under_signoff_prints_the_offset_and_its_bracket(monkeypatch, tmp_path, capsys):
+    under_signoff(monkeypatch, tmp_path)
     canned(monkeypatch, 12.2)
     assert bench.main([]) == 0
     assert capsys.readouterr().out.splitlines() == [
@@ -416,11 +421,7 @@ def test_under_signoff_prints_the_offset_and_its_bracket(monkeypatch, tmp_path, 
 
 
 def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    under_signoff(monkeypatch, tmp_path)
 
     def run(deck_text, folder, name):
         raise rowdeck.BenchError("ngspice failed on offset_00.sp: timestep too small")
@@ -431,11 +432,7 @@ def test_failed_run_exits_non_zero(monkeypatch, tmp_path, capsys):
 
 
 def test_unresolved_end_prints_no_figure(monkeypatch, tmp_path, capsys):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n")
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist(tmp_path)))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    under_signoff(monkeypatch, tmp_path)
 
     def run(deck_text, folder, name):
         return output(0.55, 0.60, bl=VDD, blb=VDD - 0.06425)
