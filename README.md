@@ -96,4 +96,4 @@ On a fresh machine:
 | benches/ | ngspice decks and their scripts. read_path.py runs outside signoff, on a corner given with --corner, with --drawn-cells naming which extracted cells replace their schematics, and trim.py runs it over the trim codes |
 | signoff/ | sign-off configuration, the locked limits and the pending list, and span.toml, which the span study runs on the array at other spans |
 
-A run of `CI=true bash .ci/run` on a fresh clone of commit dba2b05, as a new user with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, held to two cores with taskset, took 23 minutes 56 seconds, the set-up of build/venv included. doc/ground.md gives the time of each sign-off group and bench.
+A run of `CI=true bash .ci/run` on a fresh clone of commit ede118c, as a new user with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME, held to two cores with taskset and nothing else running, took 30 minutes 54 seconds, the set-up of build/venv included. Signoff's spec group took 1218 s of it and its faults group 598 s. doc/ground.md gives the time of each sign-off group and bench.

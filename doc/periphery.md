@@ -76,7 +76,7 @@ Each column sums the capacitors of build/extracted/hs_sense_amp.spice, which `si
 
 ### Guard ring
 
-hasp_strap/cells/guard_ring.py draws the ring around a box: Activ 0.30 um wide with pSD 0.03 um past it on both sides, contacts on its centre line at a pitch of at least 0.34 um on the 5 nm grid, and Metal1 0.26 um wide, so that the corner contacts keep their 0.05 um endcap in both directions. In hs_sense_amp the box lies 0.53 um beside the strip, to clear the gate pads and the Metal1 around the bus vias, and 0.21 um beyond its ends, which is pSD.d plus the ring's pSD. The ring's bottom side is the VSS rail, and the tail's source and the dummies' gates land on it. The cell hs_guard_ring draws the same ring around the same box alone. Signoff's lvs refuses a schematic without devices, so hs_guard_ring keeps a 'tool:' row on lvs, as hs_strap does, and the guard ring check and the lvs of hs_sense_amp stand in.
+hasp_strap/cells/guard_ring.py draws the ring around a box: Activ 0.30 um wide with pSD 0.03 um past it on both sides, contacts on its centre line at a pitch of at least 0.34 um on the 5 nm grid, and Metal1 0.26 um wide, so that the corner contacts keep their 0.05 um endcap in both directions. In hs_sense_amp the box lies 0.53 um beside the strip, to clear the gate pads and the Metal1 around the bus vias, and 0.21 um beyond its ends, which is pSD.d plus the ring's pSD. The ring's bottom side is the VSS rail, and the tail's source and the dummies' gates land on it. The cell hs_guard_ring draws the same ring around the same box alone. It has no NWell and no device, so its ring is the only tap it needs. Signoff's lvs refuses a schematic without devices, so hs_guard_ring keeps a 'tool:' row on lvs, as hs_strap does, and the guard ring check and the lvs of hs_sense_amp stand in.
 
 ## Guard ring check
 
