@@ -1,4 +1,4 @@
-"""Tests of the Pelgrom estimate and of the offset bench's decks, readings and bisection, without ngspice."""
+"""Pelgrom estimate and the offset bench's decks, readings and bisection, without ngspice."""
 
 import math
 import re
@@ -112,7 +112,8 @@ def test_ports_on_continuation_lines():
 
 
 def test_ports_of_the_schematic():
-    assert bench.subckt_ports((REPO / "cells" / "hs_sense_amp.spice").read_text()) == list(bench.PORTS)
+    text = (REPO / "cells" / "hs_sense_amp.spice").read_text()
+    assert bench.subckt_ports(text) == list(bench.PORTS)
 
 
 @pytest.mark.parametrize("text, message", [

@@ -1,24 +1,20 @@
-"""Planted layouts of the guard ring check, drawn as plain rectangles into GDS files.
-
-Each case function writes CASE.gds into the folder it is given and returns its path. The pair
-is a row of 0.5 um wide Activ under six 0.26 um gates, a dummy on VSS, SLB, SL, SL, SLB and a
-dummy on VSS, inside a ring of ptap 0.30 um wide with contacts at 0.34 um pitch.
-"""
+"""Planted layouts of the guard ring check, drawn as plain rectangles into GDS files."""
 
 from pathlib import Path
 
 import klayout.db as db
 
+from hasp_strap import tech
 from hasp_strap.tech import LAYERS, VIA_SIZE
 
 CELL = "hs_sense_amp"
 DBU = 0.001
 
-CONT = 0.16
-CONT_PITCH = 0.34
-ACTIV_OVER_CONT = 0.07
-M1_ENDCAP = 0.05
-PSD_OVER_ACTIV = 0.03
+CONT = tech.CONT_SIZE
+CONT_PITCH = tech.CONT_SIZE + tech.CONT_SPACE
+ACTIV_OVER_CONT = tech.ACTIV_OVER_CONT
+M1_ENDCAP = tech.M1_ENDCAP_CONT
+PSD_OVER_ACTIV = tech.PSD_OVER_PACTIV
 
 RING_WIDTH = 0.30
 # Keep the side contacts one Cnt.b clear of the corner contacts
@@ -32,6 +28,9 @@ GATE_ENDCAP = 0.18
 PAD = 0.30
 PAD_SPACE = 0.14
 
+# Each case function writes CASE.gds into the folder it is given and returns its path. The pair
+# is a row of 0.5 um wide Activ under six 0.26 um gates, a dummy on VSS, SLB, SL, SL, SLB and a
+# dummy on VSS, inside a ring of ptap 0.30 um wide with contacts at 0.34 um pitch.
 ROW = ("VSS", "SLB", "SL", "SL", "SLB", "VSS")
 ABOVE = ("SLB",)
 INNER = (-0.40, -0.70, 4.54, 1.20)  # inner edge of the ring, left, bottom, right, top
