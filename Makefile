@@ -22,8 +22,8 @@ SOURCES := $(wildcard hasp_strap/*.py hasp_strap/cells/*.py)
 
 .PHONY: all python gds netlists test pytest signoff study-sizing study-ground study-snm-positions \
 	study-runtime study-pulldown-width study-span study-write-positions study-leak study-hold \
-	study-hand study-trajectory study-retention-mismatch study-hold-settle study-read-path \
-	detector-threshold guard-ring trim clean
+	study-hand study-kit-cell study-trajectory study-retention-mismatch study-hold-settle \
+	study-read-path detector-threshold guard-ring trim clean
 
 all: python gds netlists
 
@@ -97,6 +97,9 @@ study-hold: $(EXTRACTED) python
 study-hand: python
 	$(PYTHON) -m hasp_strap.studies.hand --out build/study/hand --table doc/studies/hand_checks.csv \
 		--write-table doc/studies/write_positions.csv --leak-table doc/studies/leakage.csv
+
+study-kit-cell: python
+	$(PYTHON) -m hasp_strap.studies.kit_cell
 
 study-trajectory: $(EXTRACTED) python
 	$(PYTHON) -m hasp_strap.studies.trajectory --netlist $(EXTRACTED) --out build/study/trajectory \

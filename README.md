@@ -63,6 +63,7 @@ On a fresh machine:
 | `make study-leak` | leak at three corners, writing doc/studies/leakage.csv |
 | `make study-hold` | hold at three corners with HOLD_STEPS (default 6) halvings of the bracket, writing doc/studies/hold.csv |
 | `make study-hand` | the hand checks of the write trip and the standby current from lone transistors, writing doc/studies/hand_checks.csv from the two tables above |
+| `make study-kit-cell` | hasp_strap/studies/kit_cell.py on the kit's RM_IHPSG13_1P_64x64_c2_bm_bist.gds, printing the pitch of one bit in its array and the bounding boxes of its bitcell and half cell |
 | `make study-trajectory` | trajectory diagrams of the strap-side cell at three corners, writing doc/figures/trajectory_CORNER.png and doc/studies/trajectory.csv |
 | `make study-retention-mismatch` | hold on the strap-side and mid-span cells over 40 mismatch samples at the typical corner, writing doc/studies/retention_mismatch.csv |
 | `make study-hold-settle` | the hold bench's settled state against a 2 us hold transient at the slow and fast corners, writing doc/studies/hold_settle.csv |
