@@ -144,6 +144,8 @@ The stretch row bitcell_area asks for at most 6 um2, and the cell misses it. sig
 - The word line is strapped to Metal3 in every cell, and the strap's Metal1 pad must clear the ground line by M1.e (0.22 um), because the shared line is wider than 0.3 um.
 - The cross-couple is two poly branches one above the other, which makes the gap between the strips 0.345 um taller than the NWell rules need.
 
+The kit's own bitcell RM_IHPSG13_1P_BITKIT_CELL takes 2.81 x 1.07 um at pitch in the kit's SRAM macro RM_IHPSG13_1P_64x64_c2_bm_bist, 3.01 um2 a bit, which is less than half of our pitch. Its bounding box is 3.11 x 1.99 um, 6.19 um2, larger than the pitch because the cells overlap their neighbours, much as our NWell does. The kit draws the cell as two half cells RM_IHPSG13_1P_BITKIT_CELL_SUB of 1.76 x 1.99 um, one turned by 180 degrees, so the half cell's bounding box is not the area of a bit. `make study-kit-cell` measures these figures with hasp_strap/studies/kit_cell.py on that macro's GDS. It takes the row pitch from the two cells of RM_IHPSG13_1P_BITKIT_CELL_2x1 and the column pitch from the placements of that pair in RM_IHPSG13_1P_BITKIT_16x2_SRAM.
+
 ### hs_dummy
 
 The dummy is the bitcell drawn with its word-line pad tied down to the ground line and without the Metal2 and Metal3 of the strap, Q tied to the ground line and QB to the VDD line. Its access devices never open, so it loads a bitline like a bitcell but never switches. In a dummy row it sits on the bitlines of its column. In hs_span8x2 the dummy columns keep their own bitlines as the ports BL_DUMMY_LEFT, BLB_DUMMY_LEFT, BL_DUMMY_RIGHT and BLB_DUMMY_RIGHT, for the tile to tie.
