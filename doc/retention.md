@@ -78,7 +78,7 @@ benches/leak.py holds every word line low and every bitline at VDD, as with the 
 | slow | 28.2 nA | 6.67 nA | 30.5 nW | 119 pW |
 | fast | 7.32 nA | 0.26 nA | 9.66 nW | 37.7 pW |
 
-The array holds 324 cells, 256 bitcells and 68 dummies, and all of them leak, so the power per bit is the array's power over the 256 bits. The kit's own macro RM_IHPSG13_1P_256x8_c3_bm_bist gives 24.75 nW at typical, 163.3 nW at slow and 58.70 nW at fast in its Liberty, which is 12.1, 79.8 and 28.7 pW for each of its 2048 bits, periphery included. Our array alone draws about twice as much per bit at typical, 1.5 times as much at slow and 1.3 times at fast. Our cells take 7.40 um2 a bit at pitch against the kit's 3.01 um2 (2.81 x 1.07 um), and our periphery is not drawn yet, so the figures are not yet like for like. The kit cell's own bounding box is larger, 3.11 x 1.99 um or 6.19 um2, because neighbouring cells overlap in the array. `make study-kit-cell` measures both with hasp_strap/studies/kit_cell.py on the kit's RM_IHPSG13_1P_64x64_c2_bm_bist.gds, and doc/bitcell.md sets them beside our cell.
+The array holds 324 cells, 256 bitcells and 68 dummies, and all of them leak, so the power per bit is the array's power over the 256 bits. The kit's own macro RM_IHPSG13_1P_256x8_c3_bm_bist gives 24.75 nW at typical, 163.3 nW at slow and 58.70 nW at fast in its Liberty, which is 12.1, 79.8 and 28.7 pW for each of its 2048 bits, periphery included. Our array alone draws about twice as much per bit at typical, 1.5 times as much at slow and 1.3 times at fast. Our cells take 7.40 um2 a bit at pitch against the kit's 3.01 um2 (measured on the kit's GDS by `make study-kit-cell`, doc/bitcell.md), and our periphery is not drawn yet, so the figures are not yet like for like.
 
 The fast corner draws more than the typical one although it is 80 degrees colder, because gate tunnelling, not the off-current, is the largest term there. The hand check below shows it.
 
