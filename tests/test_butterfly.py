@@ -112,6 +112,70 @@ def test_unequal_sampled_lobes_both_orders():
     assert s12[1] == pytest.approx(best_a, abs=6e-3)  # corners on a 5 mV grid
 
 
+def test_falling_sweeps_give_the_same_square():
+    # Q - QB falls at every step of a sweep run from VDD down to 0, and the curve is then
+    # read backwards.
+    x = np.linspace(0.0, VDD, 1201)
+    y1 = pwl_inverter(x, 0.3, 0.5)
+    y2 = pwl_inverter(x, 0.6, 0.8)
+    rising = snm(x, y1, x, y2)
+    assert rising == pytest.approx((2.2 / 7, 2.2 / 7, 4.3 / 7), abs=1e-4)
+    assert snm(x[::-1], y1[::-1], x, y2) == pytest.approx(rising, abs=1e-12)
+    assert snm(x, y1, x[::-1], y2[::-1]) == pytest.approx(rising, abs=1e-12)
+
+
+def turning_back(kind):
+    x = np.linspace(0.0, VDD, 121)
+    y = pwl_inverter(x, 0.4, 0.8)
+    if kind == "repeated point":
+        return np.insert(x, 50, x[50]), np.insert(y, 50, y[50])
+    if kind == "rising bump":
+        y[50] += 0.05
+        return x, y
+    return np.concatenate((x, x[::-1])), np.concatenate((y, y[::-1]))
+
+
+@pytest.mark.parametrize("kind", ["repeated point", "rising bump", "up and back down"])
+@pytest.mark.parametrize("turned", [1, 2])
+def test_curve_that_turns_back_fails(kind, turned):
+    # Every step of Q - QB along these curves is below 1 V, but its sign changes.
+    x = np.linspace(0.0, VDD, 121)
+    y = pwl_inverter(x, 0.4, 0.8)
+    bad_x, bad_y = turning_back(kind)
+    assert np.all(np.abs(np.diff(bad_x - bad_y)) < 1)
+    curves = (bad_x, bad_y, x, y) if turned == 1 else (x, y, bad_x, bad_y)
+    with pytest.raises(ButterflyError, match=f"curve {turned}: Q - QB is not strictly monotone"):
+        snm(*curves)
+
+
+@pytest.mark.parametrize("first, second", [
+    # Q swept from 0 to 0.3 V with QB at VDD, against QB swept over the same range with Q at
+    # VDD: Q - QB runs from -1.2 to -0.9 V on curve 1 and from 0.9 to 1.2 V on curve 2.
+    (([0.0, 0.3], [VDD, VDD]), ([0.0, 0.3], [VDD, VDD])),
+    # The mirror image, with Q - QB from 0.9 to 1.2 V on curve 1
+    (([0.9, VDD], [0.0, 0.0]), ([0.9, VDD], [0.0, 0.0])),
+])
+def test_sweeps_without_a_common_range_fail(first, second):
+    with pytest.raises(ButterflyError, match="do not overlap along Q - QB"):
+        snm(*first, *second)
+
+
+@pytest.mark.parametrize("short", [1, 2])
+def test_sweep_that_stops_short_of_a_stable_point_fails(short):
+    # A sweep forced from 0.3 V up never reaches the stable point at the rail, so the lobe
+    # there stays open inside the range that the two curves share. The full sweeps give
+    # 0.4 and 0.5 V in test_unequal_lobes_both_orders. Neither may be reported from curves
+    # extended past their last point.
+    x1, y1 = step_inverter(0.4)
+    x2, y2 = step_inverter(0.5)
+    if short == 1:
+        x1, y1 = np.array([0.3, 0.4, 0.4, VDD]), y1
+    else:
+        x2, y2 = np.array([0.3, 0.5, 0.5, VDD]), y2
+    with pytest.raises(ButterflyError, match="do not cross into two lobes"):
+        snm(x1, y1, x2, y2)
+
+
 def test_monostable_fails():
     # Inverters of gain 0.5 (out = 1.2 - 0.5 in): the curves cross once at
     # (0.8, 0.8) and enclose no lobe.  Must raise, never return 0.

@@ -57,6 +57,22 @@ def test_small_grid_count_by_hand():
     np.testing.assert_allclose(points, expected, atol=1e-12)
 
 
+def test_steep_falling_line_in_order_of_q_plus_qb():
+    # Basin 1 where qb < 0.35 - 2 q on the same 4 x 4 grid.
+    #   qb = 0.3   1 0 0 0
+    #   qb = 0.2   1 0 0 0
+    #   qb = 0.1   1 1 0 0
+    #   qb = 0.0   1 1 0 0
+    # The line falls more steeply than an anti-diagonal, so q + qb falls as q rises, and three
+    # of its points share the anti-diagonal q + qb = 0.25, where they go by q.
+    grid = np.array([0.0, 0.1, 0.2, 0.3])
+    basins = field(grid, grid, lambda q: 0.35 - 2 * q)
+    assert basins.tolist() == [[1, 1, 0, 0], [1, 1, 0, 0], [1, 0, 0, 0], [1, 0, 0, 0]]
+    points = divider_line(grid, grid, basins)
+    expected = [(0.15, 0.0), (0.05, 0.2), (0.1, 0.15), (0.15, 0.1), (0.05, 0.3)]
+    np.testing.assert_allclose(points, expected, atol=1e-12)
+
+
 @pytest.mark.parametrize("line", [straight, curved])
 def test_points_within_half_step(line):
     points = divider_line(GRID, GRID, field(GRID, GRID, line))
@@ -141,6 +157,13 @@ def test_classify_at_the_apart_limit():
     with pytest.raises(DividerError, match="undecided"):
         classify(0.3, 0.899, VDD)
     assert classify(0.7, 0.3, VDD, apart=0.25) == 1
+
+
+@pytest.mark.parametrize("q, qb, basin", [(0.75, 0.25, 1), (0.25, 0.75, 0)])
+def test_classify_exactly_at_the_apart_limit(q, qb, basin):
+    # Half of a 1.0 V supply and both nodes are exact in binary, so the nodes end exactly
+    # the 0.5 V limit apart and the state still counts.
+    assert classify(q, qb, 1.0) == basin
 
 
 def test_classify_undecided_fails():

@@ -200,3 +200,16 @@ def test_cli_fails_on_a_bad_row(args):
     result = run_cli(str(ROW3), *args)
     assert result.returncode == 1
     assert result.stderr.startswith("knees: error:")
+
+
+@pytest.mark.parametrize("columns, message", [
+    ("-1-2", "not a column or range of columns: '-1-2'"),
+    ("-1", "not a column or range of columns: '-1'"),
+    ("5-3", "empty or negative range of columns: '5-3'"),
+    ("1-0", "empty or negative range of columns: '1-0'"),
+])
+def test_cli_refuses_a_negative_or_backward_column_range(columns, message):
+    result = run_cli(str(ROW3), "--subckt", "row3", f"--columns={columns}")
+    assert result.returncode == 2
+    assert message in result.stderr
+    assert result.stdout == ""

@@ -43,11 +43,16 @@ def test_step_below_limit_passes():
     assert result.passed and result.failures == []
 
 
-def test_step_at_limit_passes():
+@pytest.mark.parametrize("lower, upper", [
+    (100.0, 115.0),
     # Exactly 15 mV in decimal, a little more once both splits are held in binary
-    result = analyse({0: {0: 113.3}, 1: {0: 128.3}})
+    (113.3, 128.3),
+])
+def test_step_at_limit_passes(lower, upper):
+    result = analyse({0: {0: lower}, 1: {0: upper}})
     assert result.step_mv == 15.0
     assert result.passed
+    assert result.failures == []
 
 
 def test_fall_is_a_step_by_its_magnitude():
@@ -178,6 +183,24 @@ def test_unusable_table_fails_with_file_and_line(tmp_path, text, line, message):
 def test_unusable_splits_fail(splits, message):
     with pytest.raises(SplitError, match=re.escape(message)):
         analyse(splits)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_two_missing_columns_name_the_lower_one(order):
+    splits = {code: {column: 100.0 + 10 * code + column for column in order}
+              for code in (0, 1, 2)}
+    del splits[1][0], splits[1][2]
+    with pytest.raises(SplitError, match=re.escape("code 1 has no column 0, which code 0 has")):
+        analyse(splits)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_two_missing_columns_in_a_file_name_the_lower_one(tmp_path, order):
+    rows = [f"0,{column},{100 + column}.0" for column in order] + ["1,1,111.0"]
+    path = tmp_path / "sweep.csv"
+    path.write_text("\n".join(["code,column,split_mv", *rows]) + "\n")
+    with pytest.raises(SplitError, match=re.escape(f"{path}:5: code 1 has no column 0")):
+        read(path)
 
 
 def run_cli(*args):
