@@ -148,12 +148,30 @@ def test_curve_that_turns_back_fails(kind, turned):
         snm(*curves)
 
 
+@pytest.mark.parametrize("swapped", [False, True])
+@pytest.mark.parametrize("eps", [0.4, 0.3999])
+def test_lobe_of_exactly_eps_does_not_count(eps, swapped):
+    # Swapping the curves mirrors the plane, so the 0.4 V lobe lies on the other side of
+    # the diagonal, where Q_1 - Q_2 is negative.
+    curves = (*step_inverter(0.4), *step_inverter(0.5))
+    if swapped:
+        curves = curves[2:] + curves[:2]
+    if eps == 0.4:
+        with pytest.raises(ButterflyError, match="do not cross into two lobes"):
+            snm(*curves, eps=eps)
+    else:
+        lobes = (0.4, 0.5, 0.4) if swapped else (0.4, 0.4, 0.5)
+        assert snm(*curves, eps=eps) == pytest.approx(lobes, abs=1e-12)
+
+
 @pytest.mark.parametrize("first, second", [
     # Q swept from 0 to 0.3 V with QB at VDD, against QB swept over the same range with Q at
     # VDD: Q - QB runs from -1.2 to -0.9 V on curve 1 and from 0.9 to 1.2 V on curve 2.
     (([0.0, 0.3], [VDD, VDD]), ([0.0, 0.3], [VDD, VDD])),
     # The mirror image, with Q - QB from 0.9 to 1.2 V on curve 1
     (([0.9, VDD], [0.0, 0.0]), ([0.9, VDD], [0.0, 0.0])),
+    # Ranges that meet at Q - QB = 0.3 - VDD only, with Q held at 0.3 V on curve 2
+    (([0.0, 0.3], [VDD, VDD]), ([0.0, VDD], [0.3, 0.3])),
 ])
 def test_sweeps_without_a_common_range_fail(first, second):
     with pytest.raises(ButterflyError, match="do not overlap along Q - QB"):
@@ -196,6 +214,16 @@ def test_one_lobe_only_fails():
         snm(x1, y1, x, y2)
 
 
+@pytest.mark.parametrize("column", [0, 1])
+@pytest.mark.parametrize("curve", [1, 2])
+def test_non_finite_value_in_either_column_fails(column, curve):
+    x = np.linspace(0.0, VDD, 11)
+    arrays = [x, pwl_inverter(x, 0.4, 0.8), x.copy(), pwl_inverter(x, 0.4, 0.8)]
+    arrays[2 * (curve - 1) + column][3] = np.nan
+    with pytest.raises(ButterflyError, match=f"curve {curve}: non-finite values"):
+        snm(*arrays)
+
+
 def test_mismatched_and_nonfinite_fail():
     x = np.linspace(0.0, VDD, 11)
     with pytest.raises(ButterflyError):
@@ -214,6 +242,11 @@ def test_read_curves_roundtrip(tmp_path):
     assert np.allclose(xr, x) and np.allclose(yr, y)
     small, _, _ = snm_files(p, p)
     assert small == pytest.approx(0.4, abs=1e-4)
+
+
+def test_two_rows_are_enough(tmp_path):
+    x, y = read_curves(write_curve(tmp_path / "two.dat", [0.0, VDD], [VDD, 0.0]))
+    assert x.tolist() == [0.0, VDD] and y.tolist() == [VDD, 0.0]
 
 
 def test_missing_file_fails(tmp_path):
@@ -261,6 +294,16 @@ def test_cli_prints_figure(tmp_path):
     assert "hold_snm_lobe_a_mv = 400.0" in lines
     r = _cli(str(p), str(p))
     assert r.stdout.splitlines()[0] == "read_snm_mv = 400.0"
+
+
+def test_cli_prints_both_lobes(tmp_path):
+    x = np.linspace(0.0, VDD, 1201)
+    first = write_curve(tmp_path / "first.dat", x, pwl_inverter(x, 0.3, 0.5))
+    second = write_curve(tmp_path / "second.dat", x, pwl_inverter(x, 0.6, 0.8))
+    r = _cli(str(first), str(second))
+    assert r.returncode == 0, r.stderr
+    assert r.stdout.splitlines() == [
+        "read_snm_mv = 314.3", "read_snm_lobe_a_mv = 314.3", "read_snm_lobe_b_mv = 614.3"]
 
 
 def test_cli_fails_nonzero(tmp_path):

@@ -73,6 +73,13 @@ def test_steep_falling_line_in_order_of_q_plus_qb():
     np.testing.assert_allclose(points, expected, atol=1e-12)
 
 
+def test_grid_of_two_points_each_way():
+    #   qb = 0.1   0 1
+    #   qb = 0.0   1 1
+    points = divider_line([0.0, 0.1], [0.0, 0.1], [[1, 1], [0, 1]])
+    np.testing.assert_allclose(points, [(0.0, 0.05), (0.05, 0.1)], atol=1e-12)
+
+
 @pytest.mark.parametrize("line", [straight, curved])
 def test_points_within_half_step(line):
     points = divider_line(GRID, GRID, field(GRID, GRID, line))
@@ -157,6 +164,11 @@ def test_classify_at_the_apart_limit():
     with pytest.raises(DividerError, match="undecided"):
         classify(0.3, 0.899, VDD)
     assert classify(0.7, 0.3, VDD, apart=0.25) == 1
+
+
+def test_classify_with_the_whole_supply_apart():
+    assert classify(VDD, 0.0, VDD, apart=1.0) == 1
+    assert classify(0.0, VDD, VDD, apart=1.0) == 0
 
 
 @pytest.mark.parametrize("q, qb, basin", [(0.75, 0.25, 1), (0.25, 0.75, 0)])

@@ -128,6 +128,32 @@ def test_garbled_netlist_raises(case, message):
         read_subckt(CASES / case, "cell1")
 
 
+CELL1 = ".subckt cell1 A B VSS\n{}\n.ends cell1\n"
+
+
+@pytest.mark.parametrize("parameter", ["w=", "=0.3u"])
+def test_parameter_without_a_name_or_a_value_raises(tmp_path, parameter):
+    path = tmp_path / "cell1.spice"
+    path.write_text(CELL1.format(f"X0 A B VSS VSS sg13_lv_nmos {parameter} l=0.13u"))
+    with pytest.raises(KneeError, match=f"cell1.spice:2: garbled parameter '{parameter}'"):
+        read_subckt(path, "cell1")
+
+
+def test_instance_of_another_subcircuit_is_skipped(tmp_path):
+    path = tmp_path / "cell1.spice"
+    devices = "X0 A B VSS VSS sg13_lv_nmos w=0.3u l=0.13u\nX1 VSS tie a=1p p=4u"
+    path.write_text(CELL1.format(devices))
+    ports, devices = read_subckt(path, "cell1")
+    assert ports == ["a", "b", "vss"]
+    assert [device.name for device in devices] == ["X0"]
+
+
+def test_subckt_card_without_a_name_outside_is_not_read(tmp_path):
+    path = tmp_path / "cell1.spice"
+    path.write_text(".subckt\n" + CELL1.format("X0 A B VSS VSS sg13_lv_nmos w=0.3u l=0.13u"))
+    assert [device.name for device in read_subckt(path, "cell1")[1]] == ["X0"]
+
+
 def test_missing_file_raises():
     with pytest.raises(KneeError, match="no such file"):
         read_subckt(CASES / "knees_no_such_file.spice", "cell1")
@@ -213,3 +239,10 @@ def test_cli_refuses_a_negative_or_backward_column_range(columns, message):
     assert result.returncode == 2
     assert message in result.stderr
     assert result.stdout == ""
+
+
+@pytest.mark.parametrize("columns, shown", [("2", ["2"]), ("1-2", ["1", "2"])])
+def test_cli_takes_a_single_column_or_a_range_from_above_0(columns, shown):
+    result = run_cli(str(ROW3), "--subckt", "row3", "--columns", columns)
+    assert result.returncode == 0, result.stderr
+    assert [line.split()[0] for line in result.stdout.splitlines()[1:-1]] == shown

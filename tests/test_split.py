@@ -123,6 +123,20 @@ def test_window_bounds_are_inside():
     assert analyse({0: {0: 100.0, 1: 190.0}, 1: {0: 101.0, 1: 190.1}}).code == 0
 
 
+def test_highest_code_is_read(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text("code,column,split_mv\n6,0,170.0\n7,0,180.0\n")
+    assert read(path) == {6: {0: 170.0}, 7: {0: 180.0}}
+    assert analyse(read(path)).step_codes == (6, 7)
+
+
+@pytest.mark.parametrize("codes", [(False, True), (0, "1"), (0, 1.0)])
+def test_code_that_is_not_a_whole_number_fails(codes):
+    splits = {code: {0: 100.0 + 10 * n} for n, code in enumerate(codes)}
+    with pytest.raises(SplitError, match="is not a whole number"):
+        analyse(splits)
+
+
 def test_sweep_is_frozen():
     result = sweep("tie")
     with pytest.raises(dataclasses.FrozenInstanceError):
