@@ -9,12 +9,12 @@ from pathlib import Path
 
 import klayout.db as db
 
+from hasp_strap import gds
 from hasp_strap.tech import LAYERS
 
 PAIR = ("SL", "SLB")
 GROUND = "VSS"
 LARGEST_GAP_UM = 2.0
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 DRAWN = ("Activ", "GatPoly", "Cont", "Metal1", "pSD", "Via1", "Metal2", "NWell")
 LABELS = {"Metal1": ("Metal1.text", "Metal1"), "Metal2": ("Metal2.text", "Metal2")}
@@ -48,21 +48,10 @@ class _Device:
 
 
 def read_layout(path) -> db.Layout:
-    p = Path(path)
-    if not p.is_file():
-        raise GuardRingError(f"{p}: guard ring not checked, no such file")
-    with p.open("rb") as stream:
-        header = stream.read(len(GDS_HEADER))
-    if header != GDS_HEADER:
-        raise GuardRingError(f"{p}: guard ring not checked, not a GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(p))
-    except RuntimeError as exc:
-        reason = (str(exc).splitlines() or [type(exc).__name__])[0].split(", in file:")[0]
-        raise GuardRingError(f"{p}: guard ring not checked, the GDS cannot be read ({reason})") \
-            from None
-    return layout
+        return gds.read(path)
+    except gds.GdsError as exc:
+        raise GuardRingError(f"{Path(path)}: guard ring not checked, {exc}") from None
 
 
 def top_cell(layout: db.Layout, path, name: str | None = None) -> db.Cell:

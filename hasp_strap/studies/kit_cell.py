@@ -9,12 +9,13 @@ from pathlib import Path
 
 import klayout.db as db
 
+from hasp_strap import gds
+
 MACRO = "RM_IHPSG13_1P_64x64_c2_bm_bist.gds"
 CELL = "RM_IHPSG13_1P_BITKIT_CELL"
 HALF_CELL = "RM_IHPSG13_1P_BITKIT_CELL_SUB"
 PAIR = "RM_IHPSG13_1P_BITKIT_CELL_2x1"
 ARRAY = "RM_IHPSG13_1P_BITKIT_16x2_SRAM"
-GDS_HEADER = b"\x00\x06\x00\x02"
 DIGITS = 6
 
 
@@ -28,20 +29,10 @@ def default_path() -> Path:
 
 
 def read_layout(path) -> db.Layout:
-    path = Path(path)
-    if not path.is_file():
-        raise KitCellError(f"{path}: no such file")
-    with path.open("rb") as stream:
-        header = stream.read(len(GDS_HEADER))
-    if header != GDS_HEADER:
-        raise KitCellError(f"{path}: not a GDS file")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as exc:
-        reason = (str(exc).splitlines() or [type(exc).__name__])[0].split(", in file:")[0]
-        raise KitCellError(f"{path}: the GDS cannot be read ({reason})") from None
-    return layout
+        return gds.read(path)
+    except gds.GdsError as exc:
+        raise KitCellError(f"{Path(path)}: {exc}") from None
 
 
 def find_cell(layout: db.Layout, path, name: str) -> db.Cell:

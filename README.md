@@ -79,6 +79,7 @@ On a fresh machine:
 |---|---|
 | hasp_strap/tech.py | every layer number and layout rule the library uses |
 | hasp_strap/devices.py | the kit's PCells, contacts, vias and pins |
+| hasp_strap/gds.py | reads a GDS file with klayout.db and refuses a missing file or one that is not GDS |
 | hasp_strap/cells/ | one module a cell |
 | hasp_strap/build.py | writes build/gds/CELL.gds, run under `klayout -zz -r` |
 | hasp_strap/netlist.py | types out the array schematics |
