@@ -139,23 +139,19 @@ def test_extra_crossings_fail():
         figures(v, i)
 
 
-def test_sinm_of_zero_fails():
-    # A lobe of 1e-22 A between A and B is far below the resolution of the interpolated
-    # crossings, so A and B both land on 0.1 V and no sample lies between them.
+@pytest.mark.parametrize("current, found, message", [
+    ([-20e-6, 1e-22, -20e-6, 20e-6], [(0.1, "up"), (0.1, "down"), (0.25, "up")],
+     "no positive current between A"),
+    ([-20e-6, 20e-6, -1e-22, 20e-6], [(0.05, "up"), (0.2, "down"), (0.2, "up")],
+     "no negative current between B"),
+])
+def test_sinm_or_write_trip_current_of_zero_fails(current, found, message):
+    # A lobe of 1e-22 A is far below the resolution of the interpolated crossings, so the
+    # crossings on either side of it land on one voltage and no sample lies between them.
     v = [0.0, 0.1, 0.2, 0.3]
-    i = [-20e-6, 1e-22, -20e-6, 20e-6]
-    assert crossings(v, i) == [(0.1, "up"), (0.1, "down"), (0.25, "up")]
-    with pytest.raises(NCurveError, match="no positive current between A"):
-        figures(v, i)
-
-
-def test_write_trip_current_of_zero_fails():
-    # The same with a lobe of -1e-22 A between B and C, which both land on 0.2 V
-    v = [0.0, 0.1, 0.2, 0.3]
-    i = [-20e-6, 20e-6, -1e-22, 20e-6]
-    assert crossings(v, i) == [(0.05, "up"), (0.2, "down"), (0.2, "up")]
-    with pytest.raises(NCurveError, match="no negative current between B"):
-        figures(v, i)
+    assert crossings(v, current) == found
+    with pytest.raises(NCurveError, match=message):
+        figures(v, current)
 
 
 @pytest.mark.parametrize("voltage, current", [
